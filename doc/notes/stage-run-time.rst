@@ -1,0 +1,12 @@
+Stage run over its CPU budget
+=============================
+
+The first whole-stage run at tt took 160 to 170 CPU seconds against a budget
+of 2 CPU minutes. Twelve bootstrapped switches in the MDAC were replaced by
+four gate drivers serving six switches, a maximum time step of 20 ps was
+raised to 100 ps, and the wake-up was shortened by one period. These brought
+the run to 156 CPU seconds. The controller alone, 126 kit transistors of 471,
+takes about a third of the time. The simulator tolerances were then set to
+reltol = 2e-4 and trtol = 25, which took the run to 88 CPU seconds at tt and
+moved no residue by more than 0.03 mV against reltol = 1e-4 with the default
+trtol. The measured times carry a spread of about 30 % on this machine.

@@ -1,0 +1,64 @@
+* =============================================================================
+* kedring.spice    KEDRING residue stage, top level
+* =============================================================================
+
+.include core.spice
+.include ringamp.spice
+.include dzbias.spice
+.include cmfb.spice
+.include bootgate.spice
+.include mdac.spice
+.include subdac.spice
+.include refcap.spice
+.include comparator.spice
+.include subadc.spice
+.include phases.spice
+.include ../build/pmc/pmc.spice
+
+.subckt kedring VINP VINM VREFP VREFM VCM CLK EN RST_N OUTP OUTM VALID DH DL
++ SAMPLE_NEXT SAMPLE_NEXT_L VDD VDDD VSS
+
+* -----------------------------------------------------------------------------
+* Control
+* -----------------------------------------------------------------------------
+XPMC    CLK EN RST_N BIAS_EN PRE RING_EN CMP_EN PH_EN VALID VDDD VSS pmc
+XPHASES CLK PH_EN PSE PSEB PS PSB PA PAB LATCH SAMPLE_NEXT SAMPLE_NEXT_L VDD VSS phases
+
+* -----------------------------------------------------------------------------
+* Decision
+* -----------------------------------------------------------------------------
+XSUBADC VINP VINM VREFP VREFM LATCH CMP_EN DH DL VDD VSS subadc
+XSUBDAC CSAP CSBP CSAM CSBM DH DL PA PAB VREFP VREFM VDD VSS subdac
+
+* -----------------------------------------------------------------------------
+* Residue
+* -----------------------------------------------------------------------------
+XMDAC VINP VINM SUMP SUMM OUTP OUTM CSAP CSBP CSAM CSBM VREFM
++ PS PSB PSE PSEB PA PAB VDD VSS mdac
+XCORE SUMP SUMM OUTP OUTM VCM PS PSB PA PAB RING_EN BIAS_EN PRE VDD VSS core
+XREFCAP VREFP VREFM VCM VSS refcap
+
+* -----------------------------------------------------------------------------
+* Wire loads
+* -----------------------------------------------------------------------------
+* Phase lines run the width of the stage, about 300 um at 0.2 fF/um
+XCWPS   PS   VSS cparasitic c=60f
+XCWPSB  PSB  VSS cparasitic c=60f
+XCWPSE  PSE  VSS cparasitic c=60f
+XCWPSEB PSEB VSS cparasitic c=60f
+XCWPA   PA   VSS cparasitic c=60f
+XCWPAB  PAB  VSS cparasitic c=60f
+XCWLAT  LATCH VSS cparasitic c=30f
+
+* Decisions across to the sub-DAC
+XCWDH DH VSS cparasitic c=30f
+XCWDL DL VSS cparasitic c=30f
+
+* Enables from the controller
+XCWBIAS BIAS_EN VSS cparasitic c=20f
+XCWPRE  PRE     VSS cparasitic c=20f
+XCWRING RING_EN VSS cparasitic c=20f
+XCWCMP  CMP_EN  VSS cparasitic c=20f
+XCWPH   PH_EN   VSS cparasitic c=20f
+
+.ends kedring
