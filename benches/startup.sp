@@ -48,7 +48,9 @@ RINM inm_src vinm 50
 .control
 set num_threads=1
 save v(outp) v(outm) v(sample_next)
-tran 20p $&p_stop 0 100p
+* No operating point is solved: the inner nodes start exactly at their rail
+* and the supplies come up through their source resistance.
+tran 20p $&p_stop 0 100p uic
 let vdiff = v(outp) - v(outm)
 
 * Settled value from the last conversion

@@ -9,5 +9,6 @@ latch nodes have no DC path, so the operating point is poorly defined. The
 stage, supply-ripple, wake-up, power-down and stability benches now start with
 every node at 0 V while the supplies come up through their source resistance,
 with EN low. The stage then spends one period in power-down before EN is
-captured. The start-up bench keeps its operating point, because every inner
-node is held at a rail there.
+captured. The start-up bench failed the same way at ss_cold with its inner
+nodes held at VDD, and it too now starts without an operating point, from the
+rail voltages that it sets on every inner node.

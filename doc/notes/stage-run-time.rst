@@ -10,3 +10,9 @@ takes about a third of the time. The simulator tolerances were then set to
 reltol = 2e-4 and trtol = 25, which took the run to 88 CPU seconds at tt and
 moved no residue by more than 0.03 mV against reltol = 1e-4 with the default
 trtol. The measured times carry a spread of about 30 % on this machine.
+
+Benchmark after the stage-1 supply filter went into the ringamp: one stage
+run at 40 MS/s (run.sp of ``signoff sim signoff/kedring.toml stage``, rerun
+alone in ngspice on a machine with three other runs going) took 72.6 CPU s
+at tt and 76.0 CPU s at ff_cold. A ``signoff sim`` of the stage bench at one
+corner also runs the 60 MS/s stretch row, so it takes about 1.6 times that.
