@@ -157,4 +157,8 @@ row whose run is not built yet says so.
      - serious
      - The supply-ripple bench runs the nine inputs at four ripple phases a
        quarter of a ripple half cycle apart and reports the worst error.
+       It found 5.07 mV at ss_cold; with the ringamp's stage 1 on a filtered
+       supply the worst is 3.37 mV (schematic, every corner). The edges fall
+       within 0.75 ns of every instant, not exactly at each named instant for
+       each input.
      - residue_error_supply_ripple (benches/ripple.sp)

@@ -17,7 +17,32 @@ KEDRING is the first residue stage of a pipelined ADC on IHP SG13G2. It samples 
 
 ## 2. Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic: no layout is drawn yet, and the real-number model is not built yet. They are from `make test` (which runs `signoff run signoff/kedring.toml`) on a clean clone on 2026-12-20, at the five corners of the specification (tt; ss at 1.08 V and -40 C or 85 C; ff at 1.32 V and -40 C or 85 C), with every analog block as transistors and the controller as kit gates. That run ended SIGNOFF OPEN: every row that it could measure was met, and the rest are on signoff/pending.
+
+| Row | Limit | At tt | Worst | Where | Status |
+|---|---|---|---|---|---|
+| Failed conversions, typical corner (function_typical) | 0 | 0 | 0 | tt | met at tt |
+| Failed conversions, every corner (function) | 0 | 0 | 0 | all five | met at tt and every corner |
+| Residue error, 40 MS/s, common offset removed | ≤ 4 mV | 0.41 mV | 0.66 mV | ff_hot | met at tt and every corner |
+| Residue error, ten mismatch samples | ≤ 4 mV | 0.58 mV | 0.58 mV | tt, sample 8 | met at tt |
+| Residue error with 40 mV pp ripple on VDD, four ripple phases | ≤ 5 mV | 0.71 mV | 3.37 mV | ss_cold | met at tt and every corner |
+| Differential output ripple, last 2 ns of amplify | ≤ 1 mV | 0.13 mV | 0.86 mV | ss_cold | met at tt and every corner |
+| Residue error, stretch | ≤ 1.5 mV | 0.41 mV | 0.66 mV | ff_hot | met (stretch row) |
+| Residue error at 60 MS/s, stretch | ≤ 4 mV | 0.55 mV | 10.4 mV | ss_cold | missed (stretch row, gates nothing) |
+| Wake-up, EN to first good residue | ≤ 3 periods | 2.49 | 2.49 | ss_hot | met at tt and every corner |
+| Start-up, inner nodes at either rail | ≤ 3 periods | 2.49 | 2.49 | ss_hot | met at tt and every corner |
+| Power-down current, VDD and VDDD | ≤ 3 µA | | 0.84 µA | ff_hot | met (set at ff_hot only) |
+| Active VDD power at 40 MS/s | ≤ 900 µW | 455 µW | 455 µW | tt | met at tt (set at tt only) |
+| Stability, differential pp, last 10 ns of 40 ns amplify | ≤ 1 mV | 0.001 mV | 0.032 mV | ss_hot | met at tt and every corner |
+| Stability, common-mode pp, same window | ≤ 2 mV | 0.005 mV | 0.20 mV | ss_cold | met at tt and every corner |
+| Routed controller power | ≤ 900 µW | | | | pending: not through the OpenROAD flow yet |
+| Model against transistors | ≤ 1 mV | | | | pending: model not built yet |
+| SNDR, ideal 8-bit back end, 19 MHz, -1 dBFS (model) | ≥ 47 dB | | | | pending: model not built yet |
+| Controller bench, reset test, routing, setup and hold slack | 0 failures, 0 unknowns, 0 violations, ≥ 0 ns | | | | pending: not built yet |
+
+The planted fault `subadc_taps_swapped` (the high comparator of the sub-ADC takes its ladder taps in the wrong order, a patch applied to a copy) fails function_typical in the same run, as it must.
+
+Run time: one stage run at 40 MS/s takes 73 CPU s at tt and 76 CPU s at ff_cold (ngspice user time of the stage deck rerun by itself while four other simulations ran on the 8-core machine, 2026-12-20), against a budget of 2 CPU minutes. The whole of `.ci/run` took 811 s on 8 cores on that clean clone.
 
 ## 3. Set-up
 
