@@ -13,8 +13,9 @@ point by about half the edge. In a 40 ns amplify at ss_cold (a copy of the
 stability bench with a 40 mV step on VDD), the output common mode moved by
 34 mV and the differential output by up to 3.1 mV before it recovered.
 
-Attempts, each a copy of the stability bench at ss_cold and ff_hot with the
-ripple at eight phases, error against the run without ripple:
+Attempts 1 and 2 were first run in a copy of the stability bench at ss_cold
+and ff_hot with the ripple at eight phases (error against the run without
+ripple); attempts 2 and 3 were then run in the stage and ripple benches:
 
 1. A 150 fF capacitor from each stage-1 PMOS gate to VDD, so that the gate
    follows the supply: the loop oscillated. Dropped.
@@ -32,6 +33,7 @@ without ripple fell from 1.99 mV to 0.33 mV at ss_cold. The filter's drop
 output keeps creeping by about 0.4 mV/ns at the end of amplify: the output
 ripple at ss_cold rose from 0.11 mV to 0.86 mV, inside its 1 mV limit with
 little margin. A 20 pF filter capacitor (at 490 ohm or at 245 ohm) or 40 pF
-did not reduce that creep; a filter of about 10 ohm removed it and brought the
-ripple error back. The 60 MS/s stretch row, missed before at 4.48 mV, is now
-missed at 10.4 mV at ss_cold.
+did not reduce that creep (supply-ripple error 2.26 mV, 3.06 mV and 3.00 mV at
+ss_cold); a filter of about 10 ohm removed it (output ripple at most 0.28 mV
+at ss_cold and ss_hot), and its supply-ripple error was not run. The 60 MS/s
+stretch row, missed before at 4.48 mV, is now missed at 10.4 mV at ss_cold.

@@ -14,5 +14,6 @@ trtol. The measured times carry a spread of about 30 % on this machine.
 Benchmark after the stage-1 supply filter went into the ringamp: one stage
 run at 40 MS/s (run.sp of ``signoff sim signoff/kedring.toml stage``, rerun
 by itself in ngspice while four other simulations ran on the 8-core machine)
-took 72.6 CPU s at tt and 76.0 CPU s at ff_cold. A ``signoff sim`` of the stage bench at one
-corner also runs the 60 MS/s stretch row, so it takes about 1.6 times that.
+took 72.6 CPU s at tt and 76.0 CPU s at ff_cold. A ``signoff sim`` of the
+stage bench at one corner also runs the 60 MS/s stretch row, so it takes about
+1.6 times that.
