@@ -67,5 +67,8 @@ signoff: all
 
 test: pytest signoff
 
+# Design runs too long for CI, each recorded in doc/
+include $(wildcard design/*.mk)
+
 clean:
 	rm -rf build

@@ -14,64 +14,7 @@
 .param ripple=40m ripple_delay=0
 .include stage.inc
 
-.param period={1/fclk} first_edge=2.5n
-.param tk={first_edge+period}
-.param ten={first_edge+0.3n}
-.param hold=4n ramp=0.5n
-
-* Nine inputs, ordered for large steps
-.param v1=0.075  v2=-0.475 v3=0.30  v4=-0.175 v5=0.475
-.param v6=0      v7=-0.30  v8=0.175 v9=-0.075
-
-* -----------------------------------------------------------------------------
-* Clock, 50 ohm, 100 ps edges
-* -----------------------------------------------------------------------------
-VCLK clk_src 0 pulse(0 {vdd} {first_edge-50p} 100p 100p {period/2-100p} {period})
-RCLK clk_src clk 50
-
-* -----------------------------------------------------------------------------
-* Reset release, then EN just after a rising edge; 200 ohm, 200 ps edges
-* -----------------------------------------------------------------------------
-VRST rst_src 0 pwl(0 0 {first_edge/2} 0 {first_edge/2+200p} {vddd})
-RRST rst_src rst_n 200
-VEN  en_src 0 pwl(0 0 {ten} 0 {ten+200p} {vddd})
-REN  en_src en 200
-
-* -----------------------------------------------------------------------------
-* Inputs, 50 ohm each, changed 4 ns after each sampling instant
-* -----------------------------------------------------------------------------
-.param t2={tk+1*period+hold} t3={tk+2*period+hold} t4={tk+3*period+hold}
-.param t5={tk+4*period+hold} t6={tk+5*period+hold} t7={tk+6*period+hold}
-.param t8={tk+7*period+hold} t9={tk+8*period+hold}
-VINP inp_src 0 pwl(0 {vcm+v1/2}
-+ {t2} {vcm+v1/2} {t2+ramp} {vcm+v2/2} {t3} {vcm+v2/2} {t3+ramp} {vcm+v3/2} {t4} {vcm+v3/2} {t4+ramp} {vcm+v4/2}
-+ {t5} {vcm+v4/2} {t5+ramp} {vcm+v5/2} {t6} {vcm+v5/2} {t6+ramp} {vcm+v6/2} {t7} {vcm+v6/2} {t7+ramp} {vcm+v7/2}
-+ {t8} {vcm+v7/2} {t8+ramp} {vcm+v8/2} {t9} {vcm+v8/2} {t9+ramp} {vcm+v9/2})
-VINM inm_src 0 pwl(0 {vcm-v1/2}
-+ {t2} {vcm-v1/2} {t2+ramp} {vcm-v2/2} {t3} {vcm-v2/2} {t3+ramp} {vcm-v3/2} {t4} {vcm-v3/2} {t4+ramp} {vcm-v4/2}
-+ {t5} {vcm-v4/2} {t5+ramp} {vcm-v5/2} {t6} {vcm-v5/2} {t6+ramp} {vcm-v6/2} {t7} {vcm-v6/2} {t7+ramp} {vcm-v7/2}
-+ {t8} {vcm-v7/2} {t8+ramp} {vcm-v8/2} {t9} {vcm-v8/2} {t9+ramp} {vcm-v9/2})
-RINP inp_src vinp 50
-RINM inm_src vinm 50
-
-.csparam p_vdd={vdd}
-.csparam p_vddd={vddd}
-.csparam p_half={vdd/2}
-.csparam p_vcm={vcm}
-.csparam p_vref={vrefp-vrefm}
-.csparam p_tk={tk}
-.csparam p_period={period}
-.csparam p_ripple_period={ripple_period}
-.csparam p_stop={tk+9.5*period+1n}
-.csparam p_v1={v1}
-.csparam p_v2={v2}
-.csparam p_v3={v3}
-.csparam p_v4={v4}
-.csparam p_v5={v5}
-.csparam p_v6={v6}
-.csparam p_v7={v7}
-.csparam p_v8={v8}
-.csparam p_v9={v9}
+.include conversions.inc
 
 .control
 set num_threads=1
