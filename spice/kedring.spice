@@ -13,6 +13,7 @@
 .include comparator.spice
 .include subadc.spice
 .include phases.spice
+.include levelshift.spice
 .include ../build/pmc/pmc.spice
 
 .subckt kedring VINP VINM VREFP VREFM VCM CLK EN RST_N OUTP OUTM VALID DH DL
@@ -21,7 +22,11 @@
 * -----------------------------------------------------------------------------
 * Control
 * -----------------------------------------------------------------------------
-XPMC    CLK EN RST_N BIAS_EN PRE RING_EN CMP_EN PH_EN VALID VDDD VSS pmc
+* CLK swings to VDD and clocks VDDD cells. It is shifted to VDDD, because a
+* stopped-high CLK from the lower VDD would leave the controller's clock
+* PMOS half on (2.2 uA at ff_hot, VDD 1.08 V, VDDD 1.32 V).
+XCLKLS  CLK PMC_CLK VDD VDDD VSS levelshift
+XPMC    PMC_CLK EN RST_N BIAS_EN PRE RING_EN CMP_EN PH_EN VALID VDDD VSS pmc
 XPHASES CLK PH_EN PSE PSEB PS PSB PA PAB LATCH SAMPLE_NEXT SAMPLE_NEXT_L VDD VSS phases
 
 * -----------------------------------------------------------------------------
@@ -54,7 +59,8 @@ XCWLAT  LATCH VSS cparasitic c=30f
 XCWDH DH VSS cparasitic c=30f
 XCWDL DL VSS cparasitic c=30f
 
-* Enables from the controller
+* Controller clock and enables
+XCWPCLK PMC_CLK VSS cparasitic c=10f
 XCWBIAS BIAS_EN VSS cparasitic c=20f
 XCWPRE  PRE     VSS cparasitic c=20f
 XCWRING RING_EN VSS cparasitic c=20f
