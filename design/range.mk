@@ -16,16 +16,16 @@ range-edges: all
 	printf '%s\n' $(RANGE_EDGES) | xargs -P 2 -I{} sh -c \
 		'signoff sim signoff/kedring.toml stage --corner $(CORNER) --samples 0 -j 1 \
 		--at fclk=40e6 --at v2=-{} --at v5={} --out $(RANGE_OUT)/$(CORNER)_{} > /dev/null || true'
-	@for edge in $(RANGE_EDGES); do \
+	@status=0; for edge in $(RANGE_EDGES); do \
 		echo "== $(CORNER), inputs at +-$$edge V"; \
-		$(PYTHON) design/range_edges.py $(RANGE_OUT)/$(CORNER)_$$edge/spec/stage/*/; \
-	done
+		$(PYTHON) design/range_edges.py $(RANGE_OUT)/$(CORNER)_$$edge/spec/stage/*/ || status=1; \
+	done; exit $$status
 
 range-corners: all
 	printf '%s\n' $(RANGE_CORNERS) | xargs -P 2 -I{} sh -c \
 		'signoff sim signoff/kedring.toml stage --corner {} --samples 0 -j 1 \
 		--at fclk=40e6 --at v2=-0.5 --at v5=0.5 --out $(RANGE_OUT)/{}_0.50 > /dev/null || true'
-	@for corner in $(RANGE_CORNERS); do \
+	@status=0; for corner in $(RANGE_CORNERS); do \
 		echo "== $$corner, inputs at +-0.5 V"; \
-		$(PYTHON) design/range_edges.py $(RANGE_OUT)/$${corner}_0.50/spec/stage/*/; \
-	done
+		$(PYTHON) design/range_edges.py $(RANGE_OUT)/$${corner}_0.50/spec/stage/*/ || status=1; \
+	done; exit $$status
