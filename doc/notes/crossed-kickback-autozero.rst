@@ -25,7 +25,25 @@ with edited cells (res bcs, cap wcs, ends at +-0.475 V):
   sub-ADC ladder alone at res wcs: 0.52 mV to 0.56 mV;
 * XR4 at res wcs, with the core's PS and PSB taken from PSE and PSEB: 0.53 mV.
 
+These runs are copies of the crossing's deck run by ngspice alone, in
+/work/runs/range/probes (ffc_*, pse_* and latch_*).
+
 The last run shows that the error goes once the core's switches open with the
-top plate, before LATCH rises. Either that change, or LATCH raised only after
-PS has fallen, would remove the dependence on XR4. Neither is made here,
-because both change the phase generator's edge order and the core.
+top plate, before LATCH rises. Two ways of using this were run, and neither
+is kept:
+
+* The core's PS and PSB taken from PSE and PSEB, in the whole crossing and
+  at ss_cold, ff_cold and ff_hot: the error at the crossing fell to 0.53 mV,
+  but the output common mode rose to 0.647 V to 0.674 V, so every conversion
+  failed the 50 mV common-mode rule at the crossing, ff_cold and ff_hot, and
+  ss_cold gave 1.49 mV with 1.02 mV of output ripple. The auto-zero then no
+  longer takes in the top-plate switch's charge.
+* LATCH gated by PSB instead of PSEB in the phase generator, so that it rises
+  only after PS has fallen: 0.32 mV at the crossing and 0.35 mV at ss_cold,
+  no failure, 0.76 mV of output ripple at ss_cold. The comparators then latch
+  0.5 ns later, and the sub-ADC testbench at ss_cold failed four decisions,
+  with the slowest one 0.20 ns after PA rises (0.31 ns before it now).
+
+A fix therefore needs the phase generator's edges moved together: LATCH after
+PS, with PA later or the decision faster, or a PS delay short enough at every
+corner to open the auto-zero before the kick arrives.
