@@ -24,10 +24,12 @@ XCMM  GM  OUTM cap_cmim w=1.14u l=1.14u
 * -----------------------------------------------------------------------------
 * Refresh to VCM
 * -----------------------------------------------------------------------------
-XMSNP OUTP PS   VCM VSS sg13_lv_nmos w=1u l=0.13u
-XMSPP OUTP PSB  VCM VDD sg13_lv_pmos w=1u l=0.13u
-XMSNM OUTM PS   VCM VSS sg13_lv_nmos w=1u l=0.13u
-XMSPM OUTM PSB  VCM VDD sg13_lv_pmos w=1u l=0.13u
+* 1 um switches left the outputs 50 mV below VCM at the end of reset at
+* ss_cold, where both devices sit near threshold at mid-rail.
+XMSNP OUTP PS   VCM VSS sg13_lv_nmos w=4u l=0.13u
+XMSPP OUTP PSB  VCM VDD sg13_lv_pmos w=4u l=0.13u
+XMSNM OUTM PS   VCM VSS sg13_lv_nmos w=4u l=0.13u
+XMSPM OUTM PSB  VCM VDD sg13_lv_pmos w=4u l=0.13u
 
 * wake-up precharge
 XMRNP OUTP PRE  VCM VSS sg13_lv_nmos w=1u l=0.13u
