@@ -37,3 +37,10 @@ did not reduce that creep (supply-ripple error 2.26 mV, 3.06 mV and 3.00 mV at
 ss_cold); a filter of about 10 ohm removed it (output ripple at most 0.28 mV
 at ss_cold and ss_hot), and its supply-ripple error was not run. The 60 MS/s
 stretch row, missed before at 4.48 mV, is now missed at 10.4 mV at ss_cold.
+
+The filter has since been replaced by a tail current source for stage 1 whose
+gate is referred to VDD (see the note Stage-1 supply filter made the output
+creep). The supply-ripple error is now 0.53 mV at tt and 1.71 mV at ss_cold,
+the worst corner, and the output ripple without supply ripple is at most
+0.46 mV at every corner (schematic, ``signoff sim`` of the ripple and stage
+benches, every corner).
