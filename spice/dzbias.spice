@@ -19,10 +19,10 @@ XMB    BIASP    BIASP    VDD      VDD      sg13_lv_pmos w=1u    l=0.18u  $ 12 uA
 XRB    BIASP    NB       VSS      rppd         w=0.5u  l=96u             $ 50 kOhm
 XMENB  NB       BIAS_EN  VSS      VSS      sg13_lv_nmos w=1u    l=0.13u
 XMOFB  BIASP    BIAS_EN  VDD      VDD      sg13_lv_pmos w=0.3u  l=0.13u  $ mirrors off in power-down
-XCB    BIASP    VDD      cap_cmim     w=11.5u l=11.5u                    $ 0.2 pF
+XCB    BIASP    VDD      cap_cmim     w=11.5u l=11.5u                    $ 0.2 pF, also holds the stage-1 tail gate
 
-* BIASN feeds the stage-1 bias diodes in the ringamp. It drives gates only, so
-* the auto-zero switches never share charge with the reference.
+* BIASN feeds the stage-2 bias diodes in the ringamp. It drives gates only, so
+* the hold switches never share charge with the reference.
 XMFB   BIASN    BIASP    VDD      VDD      sg13_lv_pmos w=0.5u  l=0.18u  $ 6 uA at tt
 XMBN   BIASN    BIASN    VSS      VSS      sg13_lv_nmos w=1u    l=0.5u
 XMOFBN BIASN    BIAS_ENB VSS      VSS      sg13_lv_nmos w=0.3u  l=0.13u
