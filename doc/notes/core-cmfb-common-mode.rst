@@ -48,7 +48,12 @@ were tried in the stage bench with the inner nodes saved (schematic):
    which cancels most of c0: -50 mV to +35 mV at ss_cold over the input
    range. The output ripple at ss_cold was then 1.35 mV at the nominal input
    common mode without the PA capacitors and 2.04 mV at incm = +0.05 with
-   them (limit 1 mV), and the residue error 2.3 mV.
+   them (limit 1 mV), and the residue error 2.3 mV. These runs had the
+   dead-zone gate at L = 0.18 um. Repeated on the stage as it now stands
+   (stage bench, ss_cold and tt, incm = -0.05, 0 and +0.05), the same CMFB
+   gave -50 mV to +44 mV at ss_cold and -55 mV to +28 mV at tt, with
+   1.27 mV and 0.80 mV of output ripple and 3.13 mV of residue error at
+   ss_cold.
 
 None of these keeps the output-ripple row at ss_cold, so the stage carries
 none of them and the fault is open. The best range that keeps every row is
