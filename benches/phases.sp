@@ -13,7 +13,8 @@ Phase generator testbench
 .param clkdel  = 5n
 .param clkhigh = {tclk/2-100p}
 .param enrise  = 42.8n
-.param enfall  = 140n
+.param enfall  = 165n
+.param rdylate = 2.3n
 
 .option method=gear reltol=1e-4
 
@@ -31,10 +32,20 @@ RCLK   CLKS   CLK    50
 VEN    ENS    0      pwl(0 0 {enrise} 0 {enrise+200p} {vdd} {enfall} {vdd} {enfall+200p} 0)
 REN    ENS    PH_EN  200
 
+* READYB as the sub-ADC gives it, low from its decisions to the fall of
+* LATCH: early in the period at 80 ns, late in the next, never in the one
+* after (the fallback), then early again. It is timed from PH_EN, so that it
+* stays high in the parked runs.
+VRDY   RDYS   0      pwl(0 {vdd}
++ {enrise+37.2n+0.5n} {vdd} {enrise+37.2n+0.6n} 0 {enrise+37.2n+13.3n} 0 {enrise+37.2n+13.4n} {vdd}
++ {enrise+62.2n+rdylate} {vdd} {enrise+62.2n+rdylate+0.1n} 0 {enrise+62.2n+13.3n} 0 {enrise+62.2n+13.4n} {vdd}
++ {enrise+112.2n+0.5n} {vdd} {enrise+112.2n+0.6n} 0 {enrise+112.2n+13.3n} 0 {enrise+112.2n+13.4n} {vdd})
+RRDY   RDYS   READYB 1k
+
 * -----------------------------------------------------------------------------
 * Device under test and loads
 * -----------------------------------------------------------------------------
-XDUT   CLK PH_EN PSE PSEB PS PSB PA PAB LATCH SAMPLE_NEXT SAMPLE_NEXT_L VDD 0 phases
+XDUT   CLK PH_EN READYB PSE PSEB PS PSB PA PAB LATCH HOLD SAMPLE_NEXT SAMPLE_NEXT_L VDD 0 phases
 
 CPSE   PSE            0  60f
 CPSEB  PSEB           0  60f
@@ -43,6 +54,7 @@ CPSB   PSB            0  80f
 CPA    PA             0  120f
 CPAB   PAB            0  120f
 CLAT   LATCH          0  40f
+CHOLD  HOLD           0  10f
 CSN    SAMPLE_NEXT    0  60f
 CSNL   SAMPLE_NEXT_L  0  60f
 
@@ -54,6 +66,8 @@ XCW4   PSB            0  cparasitic c=60f
 XCW5   PA             0  cparasitic c=60f
 XCW6   PAB            0  cparasitic c=60f
 XCW7   LATCH          0  cparasitic c=30f
+XCW10  HOLD           0  cparasitic c=30f
+XCW11  READYB         0  cparasitic c=20f
 XCW8   SAMPLE_NEXT    0  cparasitic c=15f
 XCW9   SAMPLE_NEXT_L  0  cparasitic c=15f
 
@@ -64,12 +78,12 @@ XCW9   SAMPLE_NEXT_L  0  cparasitic c=15f
 .control
 set num_threads=1
 save v(clk) v(ph_en) v(pse) v(pseb) v(ps) v(psb) v(pa) v(pab) v(latch)
-+ v(sample_next) v(sample_next_l) i(vdd)
++ v(sample_next) v(sample_next_l) v(hold) v(readyb) i(vdd)
 
 * -----------------------------------------------------------------------------
 * Edges of the second active period
 * -----------------------------------------------------------------------------
-tran 20p 180n
+tran 20p 205n
 
 meas tran tclk  when v(clk) = $&half rise=4
 meas tran tpsef when v(pse) = $&half fall=1 td=79n
@@ -99,7 +113,38 @@ print pse_rise_ns ps_rise_ns latch_fall_ns
 let nonoverlap_ps_pa_ns = (tpar - max(tpsf, tpsef))*1e9
 let nonoverlap_pa_ps_ns = (min(tpsr, tpser) - tpaf)*1e9
 let latch_after_pse_ns  = (tlatr - tpsef)*1e9
-print nonoverlap_ps_pa_ns nonoverlap_pa_ps_ns latch_after_pse_ns
+let latch_after_ps_ns   = (tlatr - tpsf)*1e9
+print nonoverlap_ps_pa_ns nonoverlap_pa_ps_ns latch_after_pse_ns latch_after_ps_ns
+
+* -----------------------------------------------------------------------------
+* Decision wait, hold and fallback
+* -----------------------------------------------------------------------------
+* HOLD must rise before PA and fall after it, so that the sub-ADC's decision
+* latches are closed for the whole of amplify.
+meas tran tholdr when v(hold) = $&half rise=1 td=79n
+meas tran tholdf when v(hold) = $&half fall=1 td=79n
+let hold_lead_ns = (tpar - tholdr)*1e9
+let hold_lag_ns  = (tholdf - tpaf)*1e9
+print hold_lead_ns hold_lag_ns
+
+* late READYB: PA follows it
+meas tran tclk5  when v(clk)    = $&half rise=5
+meas tran trdy5  when v(readyb) = $&half fall=1 td=104n
+meas tran tpar5  when v(pa)     = $&half rise=1 td=104n
+let ready_late_ns  = (trdy5 - tclk5)*1e9
+let pa_late_ns     = (tpar5 - tclk5)*1e9
+let ready_to_pa_ns = (tpar5 - trdy5)*1e9
+print ready_late_ns pa_late_ns ready_to_pa_ns
+
+* no READYB: PA rises on the fallback
+meas tran tclk6  when v(clk) = $&half rise=6
+meas tran tpar6  when v(pa)  = $&half rise=1 td=129n
+meas tran tholdr6 when v(hold) = $&half rise=1 td=129n
+meas tran tpaf6  when v(pa)  = $&half fall=1 td=129n
+let pa_fallback_ns = (tpar6 - tclk6)*1e9
+let hold_lead_fallback_ns = (tpar6 - tholdr6)*1e9
+let pa_fallback_fall_ns = (tpaf6 - tclk6)*1e9
+print pa_fallback_ns hold_lead_fallback_ns pa_fallback_fall_ns
 
 * the same gaps between 10 percent crossings, where the switches start to conduct
 meas tran tpar10  when v(pa)  = $&low10 rise=1 td=79n
@@ -146,7 +191,7 @@ print edge_max_ps edge_min_ps
 * Every phase must stay low before PH_EN rises and after it falls.
 let parked = max(v(pse), max(v(ps), max(v(pa), max(v(latch), max(v(sample_next), v(sample_next_l))))))
 meas tran before max parked from=0  to=42n
-meas tran after  max parked from=142n to=180n
+meas tran after  max parked from=167n to=205n
 let park_high_v = max(before, after)
 print park_high_v
 

@@ -1,17 +1,19 @@
 Sub-ADC testbench
 * =============================================================================
-* subadc.sp    Decisions, ladder and taps of the sub-ADC
+* subadc.sp    Decisions, timing and thresholds of the sub-ADC
 * =============================================================================
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
+.include ../spice/bootgate.spice
 .include ../spice/comparator.spice
 .include ../spice/subadc.spice
 .include ../spice/phases.spice
 
 .param vdd    = 1.2
 .param vcm    = 0.6
+.param incm   = 0
 .param vrefp  = 0.85
 .param vrefm  = 0.35
 .param tclk   = 25n
@@ -20,6 +22,7 @@ Sub-ADC testbench
 .param tk     = {first+2*tclk}
 .param hold   = 4n
 .param ramp   = 0.5n
+.param vin_cm = {vcm+incm}
 
 * nine inputs, ordered for large steps
 .param v1=0.075  v2=-0.475 v3=0.30  v4=-0.175 v5=0.475
@@ -56,65 +59,29 @@ RREFM  REFMS  REFM1  10
 LREFM  REFM1  VREFM  1n
 CREFM  VREFM  0      10p
 
-* each input changes 4 ns after its sampling instant
+* each input changes 4 ns after its sampling instant; incm moves their
+* common mode away from VCM
 .param t2={tk+0*tclk+hold} t3={tk+1*tclk+hold} t4={tk+2*tclk+hold}
 .param t5={tk+3*tclk+hold} t6={tk+4*tclk+hold} t7={tk+5*tclk+hold}
 .param t8={tk+6*tclk+hold} t9={tk+7*tclk+hold}
-VINP   INPS   0      pwl(0 {vcm+v1/2}
-+ {t2} {vcm+v1/2} {t2+ramp} {vcm+v2/2} {t3} {vcm+v2/2} {t3+ramp} {vcm+v3/2}
-+ {t4} {vcm+v3/2} {t4+ramp} {vcm+v4/2} {t5} {vcm+v4/2} {t5+ramp} {vcm+v5/2}
-+ {t6} {vcm+v5/2} {t6+ramp} {vcm+v6/2} {t7} {vcm+v6/2} {t7+ramp} {vcm+v7/2}
-+ {t8} {vcm+v7/2} {t8+ramp} {vcm+v8/2} {t9} {vcm+v8/2} {t9+ramp} {vcm+v9/2})
-VINM   INMS   0      pwl(0 {vcm-v1/2}
-+ {t2} {vcm-v1/2} {t2+ramp} {vcm-v2/2} {t3} {vcm-v2/2} {t3+ramp} {vcm-v3/2}
-+ {t4} {vcm-v3/2} {t4+ramp} {vcm-v4/2} {t5} {vcm-v4/2} {t5+ramp} {vcm-v5/2}
-+ {t6} {vcm-v5/2} {t6+ramp} {vcm-v6/2} {t7} {vcm-v6/2} {t7+ramp} {vcm-v7/2}
-+ {t8} {vcm-v7/2} {t8+ramp} {vcm-v8/2} {t9} {vcm-v8/2} {t9+ramp} {vcm-v9/2})
+VINP   INPS   0      pwl(0 {vin_cm+v1/2}
++ {t2} {vin_cm+v1/2} {t2+ramp} {vin_cm+v2/2} {t3} {vin_cm+v2/2} {t3+ramp} {vin_cm+v3/2}
++ {t4} {vin_cm+v3/2} {t4+ramp} {vin_cm+v4/2} {t5} {vin_cm+v4/2} {t5+ramp} {vin_cm+v5/2}
++ {t6} {vin_cm+v5/2} {t6+ramp} {vin_cm+v6/2} {t7} {vin_cm+v6/2} {t7+ramp} {vin_cm+v7/2}
++ {t8} {vin_cm+v7/2} {t8+ramp} {vin_cm+v8/2} {t9} {vin_cm+v8/2} {t9+ramp} {vin_cm+v9/2})
+VINM   INMS   0      pwl(0 {vin_cm-v1/2}
++ {t2} {vin_cm-v1/2} {t2+ramp} {vin_cm-v2/2} {t3} {vin_cm-v2/2} {t3+ramp} {vin_cm-v3/2}
++ {t4} {vin_cm-v3/2} {t4+ramp} {vin_cm-v4/2} {t5} {vin_cm-v4/2} {t5+ramp} {vin_cm-v5/2}
++ {t6} {vin_cm-v5/2} {t6+ramp} {vin_cm-v6/2} {t7} {vin_cm-v6/2} {t7+ramp} {vin_cm-v7/2}
++ {t8} {vin_cm-v7/2} {t8+ramp} {vin_cm-v8/2} {t9} {vin_cm-v8/2} {t9+ramp} {vin_cm-v9/2})
 RINP   INPS   VINP   50
 RINM   INMS   VINM   50
 
 * -----------------------------------------------------------------------------
-* Threshold copies
-* -----------------------------------------------------------------------------
-* Two more sub-ADCs, idle in the main run, with fixed inputs near +125 mV and
-* -125 mV and their own references and supply, for the threshold search.
-.param vidh   = 0.125
-.param vidl   = 0.125
-.param tsrch  = 1
-.param ensrch = 0
-VDDT   VDDTS  0      {vdd}
-RVDDT  VDDTS  VDDT   0.5
-VLATT  LATTS  0      pulse(0 {vdd} {tsrch} 100p 100p 13.5n {tclk})
-RLATT  LATTS  LATT   100
-VENT   ENT    0      {ensrch}
-VREFPT REFPTS 0      {vrefp}
-RREFPT REFPTS REFPT1 10
-LREFPT REFPT1 VREFPT 1n
-CREFPT VREFPT 0      10p
-VREFMT REFMTS 0      {vrefm}
-RREFMT REFMTS REFMT1 10
-LREFMT REFMT1 VREFMT 1n
-CREFMT VREFMT 0      10p
-VTHPH  THPHS  0      {vcm+vidh/2}
-VTHMH  THMHS  0      {vcm-vidh/2}
-VTHPL  THPLS  0      {vcm-vidl/2}
-VTHML  THMLS  0      {vcm+vidl/2}
-RTHPH  THPHS  THPH   50
-RTHMH  THMHS  THMH   50
-RTHPL  THPLS  THPL   50
-RTHML  THMLS  THML   50
-XTHH   THPH THMH VREFPT VREFMT LATT ENT DHT1 DLT1 VDDT 0 subadc
-XTHL   THPL THML VREFPT VREFMT LATT ENT DHT2 DLT2 VDDT 0 subadc
-CDHT1  DHT1   0  50f
-CDLT1  DLT1   0  50f
-CDHT2  DHT2   0  50f
-CDLT2  DLT2   0  50f
-
-* -----------------------------------------------------------------------------
 * Devices under test and loads
 * -----------------------------------------------------------------------------
-XPH    CLK PH_EN PSE PSEB PS PSB PA PAB LATCH SAMPLE_NEXT SAMPLE_NEXT_L VDDP 0 phases
-XDUT   VINP VINM VREFP VREFM LATCH CMP_EN DH DL VDDA 0 subadc
+XPH    CLK PH_EN READYB PSE PSEB PS PSB PA PAB LATCH HOLD SAMPLE_NEXT SAMPLE_NEXT_L VDDP 0 phases
+XDUT   VINP VINM VREFP VREFM PSE PSEB PS PSB LATCH HOLD CMP_EN READYB DH DL VDDA 0 subadc
 
 * phase loads as in the phase generator testbench
 CPSE   PSE    0  60f
@@ -132,6 +99,8 @@ XCW4   PSB    0  cparasitic c=60f
 XCW5   PA     0  cparasitic c=60f
 XCW6   PAB    0  cparasitic c=60f
 XCW7   LATCH  0  cparasitic c=30f
+XCW10  HOLD   0  cparasitic c=30f
+XCW11  READYB 0  cparasitic c=20f
 
 * sub-DAC gates and the route to them
 CDH    DH     0  20f
@@ -158,12 +127,15 @@ XCW9   DL     0  cparasitic c=30f
 .csparam v8     = {v8}
 .csparam v9     = {v9}
 
+.csparam tstop  = {tk+9*tclk+5n}
+
 .control
 set num_threads=1
-save v(clk) v(latch) v(pa) v(dh) v(dl) v(cmp_en) v(xdut.taph) v(xdut.tapl)
-+ i(vrefp) i(vdda) v(dht1) v(dlt2)
+save v(clk) v(latch) v(pa) v(dh) v(dl) v(readyb) v(hold) v(cmp_en) i(vrefp) i(vrefm) i(vdda)
 
-tran 20p 280n
+* The floating top plates and the decision latches leave ngspice without an
+* operating point, so every node starts at 0 V as the supplies come up.
+tran 20p $&tstop 0 100p uic
 
 * -----------------------------------------------------------------------------
 * Decisions
@@ -193,69 +165,38 @@ while k le 9
 end
 print failures
 
-* decision time from LATCH to whichever output moves, D = 0 moves neither
-meas tran tdh1 trig v(latch) val=$&half rise=3 targ v(dh) val=$&high90 rise=1
-meas tran tdh2 trig v(latch) val=$&half rise=5 targ v(dh) val=$&high90 rise=2
-meas tran tdh3 trig v(latch) val=$&half rise=8 targ v(dh) val=$&high90 rise=3
-meas tran tdl1 trig v(latch) val=$&half rise=2 targ v(dl) val=$&low10  fall=1
-meas tran tdl2 trig v(latch) val=$&half rise=4 targ v(dl) val=$&low10  fall=2
-let tdec_ns = max(max(max(tdh1, tdh2), tdh3), max(tdl1, tdl2))*1e9
-meas tran tlat when v(latch)=$&half rise=1
-meas tran tpa  when v(pa)=$&half rise=1
-let decision_margin_ns = (tpa - tlat)*1e9 - tdec_ns
-print tdec_ns decision_margin_ns
+* -----------------------------------------------------------------------------
+* Decision timing
+* -----------------------------------------------------------------------------
+* READYB and PA after each rising CLK edge, the latest of the nine. PA
+* rises on the amplify delay unless READYB is later. HOLD must lead PA.
+let ready_ns = 0
+let pa_ns = 0
+let hold_lead_ns = 10
+let k = 3
+while k le 11
+  meas tran tc when v(clk)=$&half rise=$&k
+  meas tran tr when v(readyb)=$&half fall=1 td=$&tc
+  meas tran th when v(hold)=$&half rise=1 td=$&tc
+  meas tran tp when v(pa)=$&half rise=1 td=$&tc
+  let ready_ns = max(ready_ns, (tr - tc)*1e9)
+  let pa_ns = max(pa_ns, (tp - tc)*1e9)
+  let hold_lead_ns = min(hold_lead_ns, (tp - th)*1e9)
+  let k = k + 1
+end
+print ready_ns pa_ns hold_lead_ns
 
 * -----------------------------------------------------------------------------
-* Ladder and taps
+* References and supply
 * -----------------------------------------------------------------------------
-meas tran iref  avg i(vrefp) from=200n to=275n
-meas tran ioff  avg i(vrefp) from=20n  to=40n
-let ladder_ua     = -iref*1e6
-let ladder_off_ua = -ioff*1e6
-print ladder_ua ladder_off_ua
-
-* tap levels against the ideal divider, averaged over the last three periods
-let tavg1 = $&tk + 5*$&tclk
-let tavg2 = $&tk + 8*$&tclk
-meas tran taph avg v(xdut.taph) from=$&tavg1 to=$&tavg2
-meas tran tapl avg v(xdut.tapl) from=$&tavg1 to=$&tavg2
-let vspan  = $&vrefp - $&vrefm
-let idealh = $&vrefm + 0.625*vspan
-let ideall = $&vrefm + 0.375*vspan
-let taph_v = taph
-let tapl_v = tapl
-let tap_error_mv = max(abs(taph - idealh), abs(tapl - ideall))*1000
-let tap_diff_error_mv = ((taph - tapl) - (idealh - ideall))*1000
-print taph_v tapl_v tap_error_mv tap_diff_error_mv
-
-* what the comparators see as they latch, with the kickback of the last period
-meas tran taphs find v(xdut.taph) at=$&tavg2
-meas tran tapls find v(xdut.tapl) at=$&tavg2
-let tap_residual_mv      = max(abs(taphs - idealh), abs(tapls - ideall))*1000
-let tap_residual_diff_mv = ((taphs - tapls) - (idealh - ideall))*1000
-print tap_residual_mv tap_residual_diff_mv
-
-* settling, 10 ns after CMP_EN rises and before the first decision
-let tsettle = $&ten + 10n
-meas tran taph10 find v(xdut.taph) at=$&tsettle
-meas tran tapl10 find v(xdut.tapl) at=$&tsettle
-let tap_settle_mv = max(abs(taph10 - idealh), abs(tapl10 - ideall))*1000
-print tap_settle_mv
-
-* kickback on the taps over the decision, against their level just before it
-let tkick  = $&tk + 8*$&tclk
-let tkick2 = tkick + 2n
-meas tran taphk max v(xdut.taph) from=$&tkick to=$&tkick2
-meas tran taphm min v(xdut.taph) from=$&tkick to=$&tkick2
-meas tran taplk max v(xdut.tapl) from=$&tkick to=$&tkick2
-meas tran taplm min v(xdut.tapl) from=$&tkick to=$&tkick2
-let tap_kick_mv = max(max(taphk - taphs, taphs - taphm), max(taplk - tapls, tapls - taplm))*1000
-print tap_kick_mv
-
-* -----------------------------------------------------------------------------
-* Supply current
-* -----------------------------------------------------------------------------
+* The front end draws only switching charge from the references.
 let tend = $&tk + 8*$&tclk
+meas tran irefp avg i(vrefp) from=$&tk to=$&tend
+meas tran irefm avg i(vrefm) from=$&tk to=$&tend
+let irefp_ua = -irefp*1e6
+let irefm_ua = -irefm*1e6
+print irefp_ua irefm_ua
+
 meas tran iact avg i(vdda) from=$&tk to=$&tend
 meas tran ipark avg i(vdda) from=20n to=40n
 let idd_active_ua = -iact*1e6
@@ -265,27 +206,28 @@ print idd_active_ua idd_off_ua
 * -----------------------------------------------------------------------------
 * Thresholds in place
 * -----------------------------------------------------------------------------
-* The main circuit stays idle, and the copies make two decisions with the
-* taps under their own kickback before the third is read.
-alterparam first  = 1
-alterparam tsrch  = 2n
-alterparam ensrch = $&vdd
+* Three conversions a run, alternating between the two searches so that each
+* decision read follows a large step, as in the stage. DL is read in the
+* second and DH in the third, each as PA falls.
 setplot const
 let lowerh = 0.100
 let upperh = 0.150
 let lowerl = 0.100
 let upperl = 0.150
+let stop = $&tk + 2*$&tclk + 14n
 let step = 0
-while step lt 7
+while step lt 6
   setplot const
   let midh = (lowerh + upperh)/2
   let midl = (lowerl + upperl)/2
-  alterparam vidh = $&midh
-  alterparam vidl = $&midl
+  let vlow = -midl
+  alterparam v1 = $&midh
+  alterparam v2 = $&vlow
+  alterparam v3 = $&midh
   reset
-  tran 20p 57n
-  meas tran dhend find v(dht1) at=56n
-  meas tran dlend find v(dlt2) at=56n
+  tran 20p $&stop 0 100p uic
+  meas tran dlend find v(dl) when v(pa)=$&half fall=2
+  meas tran dhend find v(dh) when v(pa)=$&half fall=3
   set dhend = "$&dhend"
   set dlend = "$&dlend"
   setplot const

@@ -1,48 +1,41 @@
 * =============================================================================
-* comparator.spice    StrongARM latch with reference pair
+* comparator.spice    StrongARM latch with held decision
 * =============================================================================
 
-.subckt comparator INP INM REFP REFM LATCH Q VDD VSS
+.subckt comparator INP INM LATCH EN Q DONE VDD VSS
 
 * -----------------------------------------------------------------------------
 * Internal clock
 * -----------------------------------------------------------------------------
-* CLKI = NOR(LATCHB, QP, QN). The StrongARM goes back to reset as soon as one
-* output latch holds the decision, so the channel charge that the reference
-* pair drew from the ladder taps returns within a nanosecond. Returned only at
-* the end of amplify, it left the taps about 20 mV off at the next decision.
-XMC1   LATCHB LATCH  VSS    VSS sg13_lv_nmos w=1u    l=0.13u
-XMC2   LATCHB LATCH  VDD    VDD sg13_lv_pmos w=2u    l=0.13u
-XMC3   CLKI   LATCHB VSS    VSS sg13_lv_nmos w=0.5u  l=0.13u
-XMC4   CLKI   QP     VSS    VSS sg13_lv_nmos w=0.5u  l=0.13u
-XMC5   CLKI   QN     VSS    VSS sg13_lv_nmos w=0.5u  l=0.13u
-XMC6   CLKI   LATCHB NODEC1 VDD sg13_lv_pmos w=4u    l=0.13u      $ three in series, fast tail turn-on
-XMC7   NODEC1 QP     NODEC2 VDD sg13_lv_pmos w=4u    l=0.13u      $ three in series
-XMC8   NODEC2 QN     VDD    VDD sg13_lv_pmos w=4u    l=0.13u      $ three in series
+* LATCHB = NAND(LATCH, EN), CLKI = NOR(LATCHB, DONE). The StrongARM goes
+* back to reset as soon as one output latch holds the decision.
+XMC1   LATCHB LATCH  NODEE  VSS sg13_lv_nmos w=2u    l=0.13u
+XMC2   NODEE  EN     VSS    VSS sg13_lv_nmos w=2u    l=0.13u
+XMC3   LATCHB LATCH  VDD    VDD sg13_lv_pmos w=1u    l=0.13u
+XMC4   LATCHB EN     VDD    VDD sg13_lv_pmos w=0.5u  l=0.13u
+XMC5   CLKI   LATCHB VSS    VSS sg13_lv_nmos w=0.5u  l=0.13u
+XMC6   CLKI   DONE   VSS    VSS sg13_lv_nmos w=0.5u  l=0.13u
+XMC7   CLKI   LATCHB NODEC  VDD sg13_lv_pmos w=6u    l=0.13u      $ two in series, fast tail turn-on
+XMC8   NODEC  DONE   VDD    VDD sg13_lv_pmos w=6u    l=0.13u      $ two in series
 
 * -----------------------------------------------------------------------------
-* Input and reference pairs
+* Input pair
 * -----------------------------------------------------------------------------
-* The reference pair is crossed onto the opposite drains, so the left side
-* carries INP and REFM and wins when INP - INM > REFP - REFM.
-XMT    TAIL   CLKI   VSS    VSS sg13_lv_nmos w=1u    l=0.13u      $ slow tail edge, less kickback
-XM1    DRAINL INP    TAIL   VSS sg13_lv_nmos w=8u    l=0.5u  ng=2 $ offset 3 sigma about 20 mV
-XM2    DRAINR INM    TAIL   VSS sg13_lv_nmos w=8u    l=0.5u  ng=2 $ offset 3 sigma about 20 mV
-XM3    DRAINL REFM   TAIL   VSS sg13_lv_nmos w=8u    l=0.5u  ng=2 $ as the input pair, unity reference gain
-XM4    DRAINR REFP   TAIL   VSS sg13_lv_nmos w=8u    l=0.5u  ng=2 $ as the input pair, unity reference gain
-
-* Kickback compensation on the reference gates. Each dummy channel empties as
-* CLKI rises while the reference channels fill.
-XMD3   CLKI   REFM   CLKI   VSS sg13_lv_nmos w=2u    l=0.5u       $ least in-situ threshold error over corners
-XMD4   CLKI   REFP   CLKI   VSS sg13_lv_nmos w=2u    l=0.5u       $ least in-situ threshold error over corners
+* The inputs are the floating top plates of the sub-ADC front end, which sit
+* near VREFP, so the pair has a large overdrive at every corner.
+XMT    TAIL   CLKI   VSS    VSS sg13_lv_nmos w=6u    l=0.13u
+XM1    DRAINL INP    TAIL   VSS sg13_lv_nmos w=8u    l=0.5u  ng=2 $ 2.2 mV sigma
+XM2    DRAINR INM    TAIL   VSS sg13_lv_nmos w=8u    l=0.5u  ng=2 $ 2.2 mV sigma
 
 * -----------------------------------------------------------------------------
 * Regenerative latch
 * -----------------------------------------------------------------------------
-XM5    OUTL   OUTR   DRAINL VSS sg13_lv_nmos w=2u    l=0.13u
-XM6    OUTR   OUTL   DRAINR VSS sg13_lv_nmos w=2u    l=0.13u
-XM7    OUTL   OUTR   VDD    VDD sg13_lv_pmos w=1.5u  l=0.13u
-XM8    OUTR   OUTL   VDD    VDD sg13_lv_pmos w=1.5u  l=0.13u
+* The latch pairs set most of the offset, so they are drawn at twice the
+* minimum length: 3.4 mV sigma from them against 5.7 mV at 2u/0.13u.
+XM5    OUTL   OUTR   DRAINL VSS sg13_lv_nmos w=4u    l=0.26u
+XM6    OUTR   OUTL   DRAINR VSS sg13_lv_nmos w=4u    l=0.26u
+XM7    OUTL   OUTR   VDD    VDD sg13_lv_pmos w=3u    l=0.26u
+XM8    OUTR   OUTL   VDD    VDD sg13_lv_pmos w=3u    l=0.26u
 
 * reset
 XM9    OUTL   CLKI   VDD    VDD sg13_lv_pmos w=1u    l=0.13u
@@ -80,8 +73,16 @@ XMN6   QN     LATCHB VSS    VSS sg13_lv_nmos w=0.5u  l=0.13u
 XMN7   NODEN2 LATCHB VDD    VDD sg13_lv_pmos w=1.5u  l=0.13u
 XMN8   QN     QNB    NODEN2 VDD sg13_lv_pmos w=1.5u  l=0.13u
 
-* output
+* -----------------------------------------------------------------------------
+* Outputs
+* -----------------------------------------------------------------------------
 XMQ1   Q      QPB    VSS    VSS sg13_lv_nmos w=1u    l=0.13u
 XMQ2   Q      QPB    VDD    VDD sg13_lv_pmos w=2u    l=0.13u
+
+* DONE = NAND(QPB, QNB), high one gate after either latch starts to set
+XMD1   DONE   QPB    NODED  VSS sg13_lv_nmos w=1u    l=0.13u
+XMD2   NODED  QNB    VSS    VSS sg13_lv_nmos w=1u    l=0.13u
+XMD3   DONE   QPB    VDD    VDD sg13_lv_pmos w=1u    l=0.13u
+XMD4   DONE   QNB    VDD    VDD sg13_lv_pmos w=1u    l=0.13u
 
 .ends comparator

@@ -22,12 +22,14 @@
 * Control
 * -----------------------------------------------------------------------------
 XPMC    CLK EN RST_N BIAS_EN PRE RING_EN CMP_EN PH_EN VALID VDDD VSS pmc
-XPHASES CLK PH_EN PSE PSEB PS PSB PA PAB LATCH SAMPLE_NEXT SAMPLE_NEXT_L VDD VSS phases
+XPHASES CLK PH_EN READYB PSE PSEB PS PSB PA PAB LATCH HOLD SAMPLE_NEXT SAMPLE_NEXT_L
++ VDD VSS phases
 
 * -----------------------------------------------------------------------------
 * Decision
 * -----------------------------------------------------------------------------
-XSUBADC VINP VINM VREFP VREFM LATCH CMP_EN DH DL VDD VSS subadc
+XSUBADC VINP VINM VREFP VREFM PSE PSEB PS PSB LATCH HOLD CMP_EN READYB DH DL VDD VSS
++ subadc
 XSUBDAC CSAP CSBP CSAM CSBM DH DL PA PAB VREFP VREFM VDD VSS subdac
 
 * -----------------------------------------------------------------------------
@@ -49,6 +51,8 @@ XCWPSEB PSEB VSS cparasitic c=60f
 XCWPA   PA   VSS cparasitic c=60f
 XCWPAB  PAB  VSS cparasitic c=60f
 XCWLAT  LATCH VSS cparasitic c=30f
+XCWHOLD HOLD  VSS cparasitic c=30f
+XCWRDY  READYB VSS cparasitic c=20f
 
 * Decisions across to the sub-DAC
 XCWDH DH VSS cparasitic c=30f

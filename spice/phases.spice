@@ -2,7 +2,8 @@
 * phases.spice    Non-overlapping phase generator with early and late edges
 * =============================================================================
 
-.subckt phases CLK PH_EN PSE PSEB PS PSB PA PAB LATCH SAMPLE_NEXT SAMPLE_NEXT_L VDD VSS
+.subckt phases CLK PH_EN READYB PSE PSEB PS PSB PA PAB LATCH HOLD SAMPLE_NEXT SAMPLE_NEXT_L
++ VDD VSS
 
 * -----------------------------------------------------------------------------
 * Input buffers
@@ -34,8 +35,30 @@ XC1    AMPD   VSS  cap_cmim w=8.2u l=8.2u                           $ 100 fF
 XM11   AMPD   CLKB   VSS    VSS  sg13_lv_nmos w=2u     l=0.13u      $ fast discharge at the CLK fall
 XM12   AMPDB  CLKD   VSS    VSS  sg13_lv_nmos w=0.3u   l=0.5u       $ weak, sets the trip point
 XM13   AMPDB  AMPD   VDD    VDD  sg13_lv_pmos w=8u     l=0.18u      $ far stronger than XM12
+
 XM14   AMP    AMPDB  VSS    VSS  sg13_lv_nmos w=1u     l=0.13u
 XM15   AMP    AMPDB  VDD    VDD  sg13_lv_pmos w=2u     l=0.13u
+
+* -----------------------------------------------------------------------------
+* Decision wait
+* -----------------------------------------------------------------------------
+* PA waits for READYB from the sub-ADC. LATEB falls a fixed delay after the
+* amplify delay has run out, and starts amplify without the decisions two
+* gates later, so a metastable comparator cannot stall the stage and a
+* decision latch that closed on a comparator still deciding has settled.
+* AMPB is a copy of AMPDB, so that the weak trip of AMPDB sees no extra load.
+XM84   AMPB   AMP    VSS    VSS  sg13_lv_nmos w=1u     l=0.13u
+XM85   AMPB   AMP    VDD    VDD  sg13_lv_pmos w=2u     l=0.13u
+XM86   LATR   AMPB   VDD    VDD  sg13_lv_pmos w=2u     l=0.13u
+XR5    LATR   LATX   VSS  rppd w=0.5u l=6u                          $ 3.2 kohm
+XC5    LATX   VSS  cap_cmim w=5.1u l=5.1u                           $ 40 fF
+XM87   LATX   AMPB   VSS    VSS  sg13_lv_nmos w=1u     l=0.13u      $ clears LATX at the CLK fall
+XM88   LATEB  LATX   VSS    VSS  sg13_lv_nmos w=1u     l=0.13u
+XM89   LATEB  LATX   VDD    VDD  sg13_lv_pmos w=1u     l=0.13u
+XM90   LATED1 LATEB  VSS    VSS  sg13_lv_nmos w=0.5u   l=0.13u
+XM91   LATED1 LATEB  VDD    VDD  sg13_lv_pmos w=1u     l=0.13u
+XM92   LATEBD LATED1 VSS    VSS  sg13_lv_nmos w=1u     l=0.13u
+XM93   LATEBD LATED1 VDD    VDD  sg13_lv_pmos w=2u     l=0.13u
 
 * -----------------------------------------------------------------------------
 * Amplify phases
@@ -51,8 +74,13 @@ XM25   SNN    AMP    VDD    VDD  sg13_lv_pmos w=1.5u   l=0.13u
 XM26   SNN    PSB    VDD    VDD  sg13_lv_pmos w=1.5u   l=0.13u
 XM27   SNN    EN     VDD    VDD  sg13_lv_pmos w=1.5u   l=0.13u
 
-* PA falls 0.3 ns after SAMPLE_NEXT
-XM28   PAX    SNN    VDD    VDD  sg13_lv_pmos w=2.6u   l=0.18u      $ fast PA rise
+* PAX rises once SNN is low and READYB or LATEBD is low, and falls 0.3 ns
+* after SAMPLE_NEXT. The weak pair holds PAX low while amplify waits.
+XM28   PAX    SNN    PAY    VDD  sg13_lv_pmos w=5u     l=0.13u      $ fast PA rise
+XM94   PAY    READYB VDD    VDD  sg13_lv_pmos w=5u     l=0.13u
+XM95   PAY    LATEBD VDD    VDD  sg13_lv_pmos w=5u     l=0.13u
+XM96   PAX    READYB PAK    VSS  sg13_lv_nmos w=0.3u   l=0.5u
+XM97   PAK    LATEBD VSS    VSS  sg13_lv_nmos w=0.3u   l=0.5u
 XM29   PAR    SNN    VSS    VSS  sg13_lv_nmos w=1u     l=0.13u
 XR2    PAX    PAR    VSS  rppd w=0.5u l=6.5u                        $ 3.5 kohm, 0.3 ns
 XC2    PAX    VSS  cap_cmim w=3.7u l=3.7u                           $ 20 fF
@@ -137,5 +165,12 @@ XM81   SAMPLE_NEXT_L PAN    VDD    VDD  sg13_lv_pmos w=7.5u   l=0.18u  $ 75 fF
 
 XM82   LATCH  LATN   VSS    VSS  sg13_lv_nmos w=3u     l=0.13u      $ comparators and wire, 70 fF
 XM83   LATCH  LATN   VDD    VDD  sg13_lv_pmos w=9u     l=0.18u      $ comparators and wire, 70 fF
+
+* HOLD = NAND(READYB, LATEB), high from the decisions or the fallback to the
+* fall of LATCH, and always ahead of PA
+XM98   HOLD   READYB HO1    VSS  sg13_lv_nmos w=2u     l=0.13u
+XM99   HO1    LATEB  VSS    VSS  sg13_lv_nmos w=2u     l=0.13u
+XM100  HOLD   READYB VDD    VDD  sg13_lv_pmos w=3u     l=0.13u      $ sub-ADC latches and wire, 40 fF
+XM101  HOLD   LATEB  VDD    VDD  sg13_lv_pmos w=3u     l=0.13u      $ sub-ADC latches and wire, 40 fF
 
 .ends phases

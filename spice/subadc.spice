@@ -1,53 +1,212 @@
 * =============================================================================
-* subadc.spice    Two-comparator sub-ADC with threshold ladder
+* subadc.spice    Two-comparator sub-ADC with switched-capacitor front end
 * =============================================================================
 
-.subckt subadc VINP VINM VREFP VREFM LATCH CMP_EN DH DL VDD VSS
+.subckt subadc VINP VINM VREFP VREFM PSE PSEB PS PSB LATCH HOLD CMP_EN READYB DH DL
++ VDD VSS
+
+* Each comparator samples the input on its own capacitors, top plates at
+* VREFP until PSE falls and bottom plates on the input until PS falls, as the
+* MDAC does. Each side has ten 20 fF units. Eight sample the input and two a
+* reference (VREFM on one side, VREFP on the other), so the threshold is a
+* quarter of VREFP - VREFM, set by the unit ratio and not by the input common
+* mode. For the comparison both sides put their units on the same references
+* through the same switches (five on VREFP, five on VREFM), so the common
+* kick of the StrongARM onto the floating top plates stays common. One
+* reference unit of each side ends on VREFP and one on VREFM, so that at the
+* threshold the PMOS and the NMOS switches move the same charge on both
+* sides and their unequal settling leaves the threshold in place.
 
 * -----------------------------------------------------------------------------
-* Ladder enable
+* Switch drive
 * -----------------------------------------------------------------------------
-XM1    ENB    CMP_EN VSS    VSS sg13_lv_nmos w=0.3u  l=0.13u
-XM2    ENB    CMP_EN VDD    VDD sg13_lv_pmos w=0.6u  l=0.13u
-XM3    LTOP   ENB    VREFP  VDD sg13_lv_pmos w=10u   l=0.13u      $ 0.34 to 0.5 kohm on over corners
+* The input switches open with the MDAC's, after the ringamp has stored its
+* auto-zero, so their turn-off kick on VINP and VINM reaches no held charge.
+XBOOTP VINP   GATEP  PS     PSB    VDD    VSS    bootgate
+XBOOTM VINM   GATEM  PS     PSB    VDD    VSS    bootgate
+
+* The reference switches close as PSB rises, while the input switches are
+* still turning off. Both plates of every capacitor have been released by
+* then, and the ringamp has stored its auto-zero, so the overlap moves no
+* held charge.
+XMR1   REFB   PSB    VSS    VSS sg13_lv_nmos w=12u   l=0.13u     $ 80 um of PMOS switch gate
+XMR2   REFB   PSB    VDD    VDD sg13_lv_pmos w=6u    l=0.13u
+XMR3   REF    REFB   VSS    VSS sg13_lv_nmos w=8u    l=0.13u     $ 100 um of NMOS switch gate
+XMR4   REF    REFB   VDD    VDD sg13_lv_pmos w=24u   l=0.13u
+
+* Comparator enable, CMP_EN and REF two gates later, which leaves the plates
+* time to settle on the references
+XMS1   ENN    REF    NODES1 VSS sg13_lv_nmos w=2u    l=0.13u
+XMS2   NODES1 CMP_EN VSS    VSS sg13_lv_nmos w=2u    l=0.13u
+XMS3   ENN    REF    VDD    VDD sg13_lv_pmos w=1u    l=0.13u
+XMS4   ENN    CMP_EN VDD    VDD sg13_lv_pmos w=1u    l=0.13u
+XMS5   ENI    ENN    VSS    VSS sg13_lv_nmos w=1u    l=0.13u
+XMS6   ENI    ENN    VDD    VDD sg13_lv_pmos w=4u    l=0.13u
 
 * -----------------------------------------------------------------------------
-* Threshold ladder
+* High comparator, +125 mV
 * -----------------------------------------------------------------------------
-* Eight units in 3:2:3, 112 kohm at tt and 100 kohm at res bcs. With CMP_EN
-* low the whole ladder rests at VREFM.
-XR1    LTOP   LH2    VSS    rppd w=1u l=52.3u                       $ one unit less the on-resistance of XM3
-XR2    LH2    LH1    VSS    rppd w=1u l=54u
-XR3    LH1    TAPH   VSS    rppd w=1u l=54u
-XR4    TAPH   LM1    VSS    rppd w=1u l=54u
-XR5    LM1    TAPL   VSS    rppd w=1u l=54u
-XR6    TAPL   LL2    VSS    rppd w=1u l=54u
-XR7    LL2    LL1    VSS    rppd w=1u l=54u
-XR8    LL1    VREFM  VSS    rppd w=1u l=54u
+XTPH   TOPPH  PSEB   VREFP  VDD sg13_lv_pmos w=2u    l=0.13u     $ top plate to VREFP, opens on PSE
+XTMH   TOPMH  PSEB   VREFP  VDD sg13_lv_pmos w=2u    l=0.13u
 
-* Capacitive divider in the ratio of the ladder. The step of LTOP at enable
-* puts the taps at once within a few mV of their levels, which the 26 kohm tap
-* resistance could not do in 10 ns against this much decoupling. The top
-* capacitor is larger than the ratio alone to cover the gate load of the taps.
-XC1    LTOP   TAPH   cap_cmim w=21.9u l=21.9u                     $ 720 fF, 600 fF plus gate load of TAPH
-XC2    TAPH   TAPL   cap_cmim w=24.5u l=24.5u                     $ 900 fF
-XC3    TAPL   VREFM  cap_cmim w=18.9u l=18.9u                     $ 540 fF, 600 fF less gate load of TAPL
+XCPHA  TOPPH  BPAH   cap_cmim w=3.6u l=3.6u m=4  $ four 20 fF units, input then VREFP
+XCPHB  TOPPH  BPBH   cap_cmim w=3.6u l=3.6u m=4  $ four units, input then VREFM
+XCPHU  TOPPH  BPUH   cap_cmim w=3.6u l=3.6u  $ VREFM then VREFP
+XCPHD  TOPPH  BPDH   cap_cmim w=3.6u l=3.6u  $ VREFM then VREFM
+XCMHA  TOPMH  BMAH   cap_cmim w=3.6u l=3.6u m=4
+XCMHB  TOPMH  BMBH   cap_cmim w=3.6u l=3.6u m=4
+XCMHU  TOPMH  BMUH   cap_cmim w=3.6u l=3.6u  $ VREFP then VREFP
+XCMHD  TOPMH  BMDH   cap_cmim w=3.6u l=3.6u  $ VREFP then VREFM
+
+* Bottom plates are released by PS, after the top plates, so the turn-off
+* charge of these switches lands on plates that are about to be driven.
+XSPAH  BPAH   GATEP  VINP   VSS sg13_lv_nmos w=2u    l=0.13u     $ 80 fF, 45 ps with the gate boosted
+XSPBH  BPBH   GATEP  VINP   VSS sg13_lv_nmos w=2u    l=0.13u
+XSMAH  BMAH   GATEM  VINM   VSS sg13_lv_nmos w=2u    l=0.13u
+XSMBH  BMBH   GATEM  VINM   VSS sg13_lv_nmos w=2u    l=0.13u
+XSPUH  BPUH   PS     VREFM  VSS sg13_lv_nmos w=0.5u  l=0.13u
+XSPDH  BPDH   PS     VREFM  VSS sg13_lv_nmos w=0.5u  l=0.13u
+XSMUH  BMUH   PSB    VREFP  VDD sg13_lv_pmos w=1u    l=0.13u
+XSMDH  BMDH   PSB    VREFP  VDD sg13_lv_pmos w=1u    l=0.13u
+
+* 4 um of PMOS and 5 um of NMOS for each unit, so that units on one switch
+* type settle together and well ahead of the comparison
+XRPAH  BPAH   REFB   VREFP  VDD sg13_lv_pmos w=16u   l=0.13u     $ 80 fF
+XRPBH  BPBH   REF    VREFM  VSS sg13_lv_nmos w=20u   l=0.13u     $ 80 fF
+XRPUH  BPUH   REFB   VREFP  VDD sg13_lv_pmos w=4u    l=0.13u     $ 20 fF
+XRPDH  BPDH   REF    VREFM  VSS sg13_lv_nmos w=5u    l=0.13u     $ 20 fF
+XRMAH  BMAH   REFB   VREFP  VDD sg13_lv_pmos w=16u   l=0.13u
+XRMBH  BMBH   REF    VREFM  VSS sg13_lv_nmos w=20u   l=0.13u
+XRMUH  BMUH   REFB   VREFP  VDD sg13_lv_pmos w=4u    l=0.13u
+XRMDH  BMDH   REF    VREFM  VSS sg13_lv_nmos w=5u    l=0.13u
+
+* TOPPH falls below TOPMH for inputs above +125 mV
+XHIGH  TOPMH   TOPPH   LATCH  ENI    QH     DONEH  VDD    VSS    comparator
 
 * -----------------------------------------------------------------------------
-* Comparators
+* Low comparator, -125 mV
 * -----------------------------------------------------------------------------
-* The low comparator takes the input swapped, so its Q is high below -125 mV.
-XHIGH  VINP   VINM   TAPH   TAPL   LATCH  QH     VDD    VSS    comparator
-XLOW   VINM   VINP   TAPH   TAPL   LATCH  QL     VDD    VSS    comparator
+XTPL   TOPPL  PSEB   VREFP  VDD sg13_lv_pmos w=2u    l=0.13u     $ top plate to VREFP, opens on PSE
+XTML   TOPML  PSEB   VREFP  VDD sg13_lv_pmos w=2u    l=0.13u
+
+XCPLA  TOPPL  BPAL   cap_cmim w=3.6u l=3.6u m=4  $ four 20 fF units, input then VREFP
+XCPLB  TOPPL  BPBL   cap_cmim w=3.6u l=3.6u m=4  $ four units, input then VREFM
+XCPLU  TOPPL  BPUL   cap_cmim w=3.6u l=3.6u  $ VREFP then VREFP
+XCPLD  TOPPL  BPDL   cap_cmim w=3.6u l=3.6u  $ VREFP then VREFM
+XCMLA  TOPML  BMAL   cap_cmim w=3.6u l=3.6u m=4
+XCMLB  TOPML  BMBL   cap_cmim w=3.6u l=3.6u m=4
+XCMLU  TOPML  BMUL   cap_cmim w=3.6u l=3.6u  $ VREFM then VREFP
+XCMLD  TOPML  BMDL   cap_cmim w=3.6u l=3.6u  $ VREFM then VREFM
+
+XSPAL  BPAL   GATEP  VINP   VSS sg13_lv_nmos w=2u    l=0.13u     $ 80 fF, 45 ps with the gate boosted
+XSPBL  BPBL   GATEP  VINP   VSS sg13_lv_nmos w=2u    l=0.13u
+XSMAL  BMAL   GATEM  VINM   VSS sg13_lv_nmos w=2u    l=0.13u
+XSMBL  BMBL   GATEM  VINM   VSS sg13_lv_nmos w=2u    l=0.13u
+XSPUL  BPUL   PSB    VREFP  VDD sg13_lv_pmos w=1u    l=0.13u
+XSPDL  BPDL   PSB    VREFP  VDD sg13_lv_pmos w=1u    l=0.13u
+XSMUL  BMUL   PS     VREFM  VSS sg13_lv_nmos w=0.5u  l=0.13u
+XSMDL  BMDL   PS     VREFM  VSS sg13_lv_nmos w=0.5u  l=0.13u
+
+* 4 um of PMOS and 5 um of NMOS for each unit, so that units on one switch
+* type settle together and well ahead of the comparison
+XRPAL  BPAL   REFB   VREFP  VDD sg13_lv_pmos w=16u   l=0.13u     $ 80 fF
+XRPBL  BPBL   REF    VREFM  VSS sg13_lv_nmos w=20u   l=0.13u     $ 80 fF
+XRPUL  BPUL   REFB   VREFP  VDD sg13_lv_pmos w=4u    l=0.13u     $ 20 fF
+XRPDL  BPDL   REF    VREFM  VSS sg13_lv_nmos w=5u    l=0.13u     $ 20 fF
+XRMAL  BMAL   REFB   VREFP  VDD sg13_lv_pmos w=16u   l=0.13u
+XRMBL  BMBL   REF    VREFM  VSS sg13_lv_nmos w=20u   l=0.13u
+XRMUL  BMUL   REFB   VREFP  VDD sg13_lv_pmos w=4u    l=0.13u
+XRMDL  BMDL   REF    VREFM  VSS sg13_lv_nmos w=5u    l=0.13u
+
+* TOPPL rises above TOPML for inputs below -125 mV
+XLOW   TOPPL   TOPML   LATCH  ENI    QL     DONEL  VDD    VSS    comparator
 
 * -----------------------------------------------------------------------------
-* Decision buffers
+* Ready
 * -----------------------------------------------------------------------------
-XM10   DHB    QH     VSS    VSS sg13_lv_nmos w=0.5u  l=0.13u
-XM11   DHB    QH     VDD    VDD sg13_lv_pmos w=1u    l=0.13u
-XM12   DH     DHB    VSS    VSS sg13_lv_nmos w=1.5u  l=0.13u      $ 50 fF
-XM13   DH     DHB    VDD    VDD sg13_lv_pmos w=3u    l=0.13u      $ 50 fF
-XM14   DL     QL     VSS    VSS sg13_lv_nmos w=1.5u  l=0.13u      $ 50 fF
-XM15   DL     QL     VDD    VDD sg13_lv_pmos w=3u    l=0.13u      $ 50 fF
+* READYB = NAND(DONEH, DONEL), low once both comparators have decided
+XMY1   READYB DONEH  NODEY  VSS sg13_lv_nmos w=2u    l=0.13u     $ phase generator gates and wire
+XMY2   NODEY  DONEL  VSS    VSS sg13_lv_nmos w=2u    l=0.13u
+XMY3   READYB DONEH  VDD    VDD sg13_lv_pmos w=1u    l=0.13u
+XMY4   READYB DONEL  VDD    VDD sg13_lv_pmos w=1u    l=0.13u
+
+* -----------------------------------------------------------------------------
+* Decision hold
+* -----------------------------------------------------------------------------
+* Clocked-inverter latches, open while HOLD is low. HOLD rises before PA,
+* so a decision that comes after the fallback start of amplify reaches
+* neither the sub-DAC nor DH and DL until LATCH has fallen. HOLDI and HOLDB
+* are restored locally, so that the latches close on sharp edges however
+* slowly HOLD rises along its wire.
+XMHB1  HOLDB  HOLD   VSS    VSS sg13_lv_nmos w=1u    l=0.13u
+XMHB2  HOLDB  HOLD   VDD    VDD sg13_lv_pmos w=2u    l=0.13u
+XMHB3  HOLDI  HOLDB  VSS    VSS sg13_lv_nmos w=1u    l=0.13u
+XMHB4  HOLDI  HOLDB  VDD    VDD sg13_lv_pmos w=2u    l=0.13u
+
+* DH, latch node XH = NOT QH. The clocked devices sit at the rails, where
+* their gate edges cannot kick the latch node, and the latch nodes carry only
+* the keeper loop and one small output inverter, so that a latch that closes
+* on a comparator still deciding resolves in tens of picoseconds.
+XMH1   NODEH1 HOLDI  VDD    VDD sg13_lv_pmos w=2u    l=0.13u
+XMH2   XH     QH     NODEH1 VDD sg13_lv_pmos w=2u    l=0.13u
+XMH3   XH     QH     NODEH2 VSS sg13_lv_nmos w=1u    l=0.13u
+XMH4   NODEH2 HOLDB  VSS    VSS sg13_lv_nmos w=1u    l=0.13u
+XMH5   NODEH3 HOLDB  VDD    VDD sg13_lv_pmos w=1u    l=0.13u
+XMH6   XH     XHB    NODEH3 VDD sg13_lv_pmos w=1u    l=0.13u
+XMH7   XH     XHB    NODEH4 VSS sg13_lv_nmos w=0.5u  l=0.13u
+XMH8   NODEH4 HOLDI  VSS    VSS sg13_lv_nmos w=0.5u  l=0.13u
+XMH9   XHB    XH     VSS    VSS sg13_lv_nmos w=0.5u  l=0.13u
+XMH10  XHB    XH     VDD    VDD sg13_lv_pmos w=1u    l=0.13u
+XMH11  XHO    XH     VSS    VSS sg13_lv_nmos w=0.5u  l=0.13u
+XMH12  XHO    XH     VDD    VDD sg13_lv_pmos w=1u    l=0.13u
+XMH13  DHB    XHO    VSS    VSS sg13_lv_nmos w=1u    l=0.13u
+XMH14  DHB    XHO    VDD    VDD sg13_lv_pmos w=2u    l=0.13u
+XMH15  DH     DHB    VSS    VSS sg13_lv_nmos w=3u    l=0.13u     $ sub-DAC, wire and pin, 100 fF
+XMH16  DH     DHB    VDD    VDD sg13_lv_pmos w=6u    l=0.13u     $ sub-DAC, wire and pin, 100 fF
+
+* DL = NOT QL, latch node XL = NOT QL
+XML1   NODEL1 HOLDI  VDD    VDD sg13_lv_pmos w=2u    l=0.13u
+XML2   XL     QL     NODEL1 VDD sg13_lv_pmos w=2u    l=0.13u
+XML3   XL     QL     NODEL2 VSS sg13_lv_nmos w=1u    l=0.13u
+XML4   NODEL2 HOLDB  VSS    VSS sg13_lv_nmos w=1u    l=0.13u
+XML5   NODEL3 HOLDB  VDD    VDD sg13_lv_pmos w=1u    l=0.13u
+XML6   XL     XLB    NODEL3 VDD sg13_lv_pmos w=1u    l=0.13u
+XML7   XL     XLB    NODEL4 VSS sg13_lv_nmos w=0.5u  l=0.13u
+XML8   NODEL4 HOLDI  VSS    VSS sg13_lv_nmos w=0.5u  l=0.13u
+XML9   XLB    XL     VSS    VSS sg13_lv_nmos w=0.5u  l=0.13u
+XML10  XLB    XL     VDD    VDD sg13_lv_pmos w=1u    l=0.13u
+XML11  XLO    XL     VSS    VSS sg13_lv_nmos w=0.5u  l=0.13u
+XML12  XLO    XL     VDD    VDD sg13_lv_pmos w=1u    l=0.13u
+XML13  DL     XLO    VSS    VSS sg13_lv_nmos w=3u    l=0.13u     $ sub-DAC, wire and pin, 100 fF
+XML14  DL     XLO    VDD    VDD sg13_lv_pmos w=6u    l=0.13u     $ sub-DAC, wire and pin, 100 fF
+
+* -----------------------------------------------------------------------------
+* Wire loads
+* -----------------------------------------------------------------------------
+XCWT1  TOPPH  VSS  cparasitic c=3f
+XCWT2  TOPMH  VSS  cparasitic c=3f
+XCWT3  TOPPL  VSS  cparasitic c=3f
+XCWT4  TOPML  VSS  cparasitic c=3f
+XCWB1  BPAH   VSS  cparasitic c=4f
+XCWB2  BPBH   VSS  cparasitic c=4f
+XCWB3  BPUH   VSS  cparasitic c=2f
+XCWB4  BPDH   VSS  cparasitic c=2f
+XCWB5  BMAH   VSS  cparasitic c=4f
+XCWB6  BMBH   VSS  cparasitic c=4f
+XCWB7  BMUH   VSS  cparasitic c=2f
+XCWB8  BMDH   VSS  cparasitic c=2f
+XCWB9  BPAL   VSS  cparasitic c=4f
+XCWB10 BPBL   VSS  cparasitic c=4f
+XCWB11 BPUL   VSS  cparasitic c=2f
+XCWB12 BPDL   VSS  cparasitic c=2f
+XCWB13 BMAL   VSS  cparasitic c=4f
+XCWB14 BMBL   VSS  cparasitic c=4f
+XCWB15 BMUL   VSS  cparasitic c=2f
+XCWB16 BMDL   VSS  cparasitic c=2f
+XCWGP  GATEP  VSS  cparasitic c=4f
+XCWGM  GATEM  VSS  cparasitic c=4f
+XCWREF REF    VSS  cparasitic c=12f
+XCWRFB REFB   VSS  cparasitic c=12f
+XCWENI ENI    VSS  cparasitic c=4f
 
 .ends subadc

@@ -1,0 +1,45 @@
+# =============================================================================
+# decision.mk    Design runs of the sub-ADC decisions in the stage
+# =============================================================================
+# Each sweep runs the stage testbench a few times at one corner. Results are
+# recorded in design/decision.rst; delete a folder to run it again.
+
+DECISION_OUT     ?= build/design/decision
+DECISION_CORNERS ?= tt ss_cold ss_hot ff_cold ff_hot
+DECISION_NEAR    ?= ss_cold ss_hot
+DECISION_SWEEP   := $(PYTHON) design/decision_sweep.py
+
+.PHONY: decision decision-thresholds decision-common-mode decision-near
+
+decision: decision-thresholds decision-common-mode decision-near
+
+# -----------------------------------------------------------------------------
+# In-stage thresholds
+# -----------------------------------------------------------------------------
+# Brackets of 0.6 mV, and of 0.05 mV at the corners of the near-threshold runs
+
+decision-thresholds: $(foreach corner,$(DECISION_CORNERS),$(DECISION_OUT)/threshold_$(corner)/thresholds.csv)
+
+$(DECISION_OUT)/threshold_%/thresholds.csv: build/pmc/pmc.spice
+	$(DECISION_SWEEP) threshold --corner $* --out $(@D) \
+		--tolerance $(if $(filter $*,$(DECISION_NEAR)),0.05,0.6)
+
+# input common mode 50 mV below and above VCM
+decision-common-mode: $(foreach corner,$(DECISION_CORNERS),\
+	$(DECISION_OUT)/common_below_$(corner)/thresholds.csv $(DECISION_OUT)/common_above_$(corner)/thresholds.csv)
+
+$(DECISION_OUT)/common_below_%/thresholds.csv: build/pmc/pmc.spice
+	$(DECISION_SWEEP) threshold --corner $* --incm -0.05 --tolerance 0.6 --out $(@D)
+
+$(DECISION_OUT)/common_above_%/thresholds.csv: build/pmc/pmc.spice
+	$(DECISION_SWEEP) threshold --corner $* --incm 0.05 --tolerance 0.6 --out $(@D)
+
+# -----------------------------------------------------------------------------
+# Near-threshold conversions
+# -----------------------------------------------------------------------------
+# Inputs 0, 0.1, 0.25, 0.5 and 1 mV either side of each measured threshold
+
+decision-near: $(foreach corner,$(DECISION_NEAR),$(DECISION_OUT)/near_$(corner)/near.csv)
+
+$(DECISION_OUT)/near_%/near.csv: $(DECISION_OUT)/threshold_%/thresholds.csv
+	$(DECISION_SWEEP) near --corner $* --thresholds $< --out $(@D)

@@ -1,0 +1,301 @@
+#!/usr/bin/env python3
+# =============================================================================
+# decision_sweep.py    In-stage comparator thresholds and near-threshold runs
+# =============================================================================
+"""Sub-ADC decisions of the whole stage, read from the stage testbench.
+
+threshold  bisects both comparator thresholds with runs of nine inputs,
+           interleaved between the two thresholds so that neighbours stay far
+           apart, and writes thresholds.csv.
+near       runs inputs a fraction of a millivolt on either side of each
+           threshold and writes the ripple and the residue error against the
+           decision taken for every conversion (near.csv).
+
+Each run is `signoff sim CONFIG stage` at one corner with fclk at 40 MS/s, so
+the stretch variant is not run. The decision of a conversion is read from DH
+and DL at the fall of SAMPLE_NEXT.
+"""
+
+import argparse
+import csv
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import stage_post  # noqa: E402
+from stage_post import BadInput  # noqa: E402
+
+SLOTS = 9
+HIGH, LOW = "high", "low"
+SEARCH = {HIGH: (0.0, 0.3), LOW: (-0.3, 0.0)}
+NEAR_OFFSETS = (-1.0e-3, -0.5e-3, -0.25e-3, -0.1e-3, 0.0, 0.1e-3, 0.25e-3, 0.5e-3, 1.0e-3)
+THRESHOLD_COLUMNS = ("corner", "incm", "comparator", "below_mv", "above_mv", "threshold_mv", "ordered", "runs")
+# The testbench prints each input with six significant digits, so inputs are
+# set on a 1 uV grid and read back within 1.5 uV.
+GRID = 1e-6
+READ_BACK = 1.5e-6
+NEAR_COLUMNS = ("corner", "incm", "comparator", "offset_mv", "vin", "decision",
+                "error_mv", "error_less_offset_mv", "ripple_mv")
+
+
+# -----------------------------------------------------------------------------
+# Decisions
+# -----------------------------------------------------------------------------
+
+def decisions(rows, vdd):
+    """(vin, DH, DL) of each conversion, DH and DL as 0 or 1. A level between the rails fails."""
+    found = []
+    for row in rows:
+        high, low = stage_post.level(row["dh"], vdd), stage_post.level(row["dl"], vdd)
+        if high is None or low is None:
+            raise BadInput(f"conversion {int(row['index'])} at {row['vin']} V has no clear decision "
+                           f"(DH {row['dh']:.3f} V, DL {row['dl']:.3f} V)")
+        found.append((row["vin"], high, low))
+    return found
+
+
+def narrowed(bracket, points):
+    """The bracket (below, above) of a threshold after (vin, output) points, output 1 above it.
+
+    Every point counts, whichever comparator it was aimed at. Where the
+    decisions are not ordered by input (a 1 at or below a 0, as a threshold
+    that moves with the previous input gives), the result is the band that
+    holds every such pair, as (lowest 1, highest 0), with ordered False.
+    """
+    below, above = bracket
+    for vin, output in points:
+        if output:
+            above = min(above, vin)
+        else:
+            below = max(below, vin)
+    if below < above:
+        return below, above, True
+    ones = [vin for vin, output in points if output]
+    zeros = [vin for vin, output in points if not output]
+    return min(ones + [above]), max(zeros + [below]), False
+
+
+def spread(bracket, count, edges):
+    """count inputs across a bracket, its edges included when edges is set."""
+    below, above = bracket
+    if edges:
+        return [below + (above - below) * index / (count - 1) for index in range(count)]
+    return [below + (above - below) * (index + 1) / (count + 1) for index in range(count)]
+
+
+def on_grid(vin):
+    return round(vin / GRID) * GRID
+
+
+def interleaved(first, second):
+    """Alternate two lists, starting with the first."""
+    order = []
+    for index in range(max(len(first), len(second))):
+        order += first[index:index + 1] + second[index:index + 1]
+    return order
+
+
+def first_brackets(search):
+    """The search range, checked by the first run at its own edges."""
+    for name, (below, above) in search.items():
+        if not below < above:
+            raise BadInput(f"empty search range for the {name} threshold")
+    return dict(search)
+
+
+def plan(brackets, step, first):
+    """Nine inputs of one run and the comparator that each is aimed at."""
+    high_count = 5 if step % 2 == 0 else 4
+    high = spread(brackets[HIGH], high_count, first)
+    low = spread(brackets[LOW], SLOTS - high_count, first)
+    inputs = [on_grid(vin) for vin in interleaved(high, low)]
+    aims = interleaved([HIGH] * len(high), [LOW] * len(low))
+    return inputs, aims
+
+
+def update(brackets, found):
+    """Both brackets after one run's decisions, and whether each is still ordered."""
+    high = narrowed(brackets[HIGH], [(vin, high) for vin, high, _ in found])
+    low = narrowed(brackets[LOW], [(vin, low) for vin, _, low in found])
+    return {HIGH: high[:2], LOW: low[:2]}, {HIGH: high[2], LOW: low[2]}
+
+
+def confirmed(found):
+    """The first run spans each search range, so each comparator must give both outputs."""
+    for name, column in ((HIGH, 1), (LOW, 2)):
+        outputs = {point[column] for point in found}
+        if outputs != {0, 1}:
+            raise BadInput(f"the {name} comparator gave only {outputs} over the search range, "
+                           f"so its threshold lies outside it")
+
+
+def near_inputs(thresholds, offsets=NEAR_OFFSETS):
+    """Two runs of nine, each threshold plus every offset, interleaved high and low."""
+    points = interleaved([(HIGH, offset) for offset in offsets], [(LOW, offset) for offset in offsets])
+    if len(points) != 2 * SLOTS:
+        raise BadInput(f"{len(points)} near-threshold inputs, expected {2 * SLOTS}")
+    return [points[:SLOTS], points[SLOTS:]], {HIGH: thresholds[HIGH], LOW: thresholds[LOW]}
+
+
+def near_rows(points, thresholds, rows, vdd):
+    """Figures of each near-threshold conversion against the decision it took."""
+    if len(rows) != len(points):
+        raise BadInput(f"{len(rows)} conversions for {len(points)} inputs")
+    levels = decisions(rows, vdd)
+    errors = []
+    for row, (vin, high, low) in zip(rows, levels):
+        decision = high + low - 1
+        errors.append(row["residue"] - (2 * vin - decision * row["vref"]))
+    offset = sum(errors) / len(errors)
+    result = []
+    for (name, offset_v), row, (vin, high, low), error in zip(points, rows, levels, errors):
+        expected = on_grid(thresholds[name] + offset_v)
+        if abs(vin - expected) > READ_BACK:
+            raise BadInput(f"conversion at {vin} V, expected {expected} V")
+        result.append({
+            "comparator": name, "offset_mv": offset_v * 1e3, "vin": vin, "decision": high + low - 1,
+            "error_mv": error * 1e3, "error_less_offset_mv": (error - offset) * 1e3,
+            "ripple_mv": row["ripple"] * 1e3,
+        })
+    return result
+
+
+# -----------------------------------------------------------------------------
+# Stage runs
+# -----------------------------------------------------------------------------
+
+def stage_run(args, folder, inputs):
+    """One run of the stage testbench with the nine inputs given; its conversions and supply."""
+    command = ["signoff", "sim", args.config, "stage", "--corner", args.corner, "--samples", "0",
+               "--out", str(folder), "-j", "1", "--at", "fclk=40e6", "--at", f"incm={args.incm:g}"]
+    for index, vin in enumerate(inputs, start=1):
+        command += ["--at", f"v{index}={vin:.6f}"]
+    with (folder.parent / f"{folder.name}.log").open("w") as log:
+        log.write(" ".join(command) + "\n")
+        log.flush()
+        subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, cwd=args.root, check=False)
+    found = sorted(folder.glob("spec/stage/*/conversions.csv"))
+    if len(found) != 1:
+        raise BadInput(f"{folder}: {len(found)} conversion files, expected 1")
+    rows = stage_post.read_rows(found[0], stage_post.COLUMNS)
+    wake = stage_post.read_rows(found[0].with_name("wake.csv"), stage_post.WAKE_COLUMNS)
+    if len(rows) != SLOTS or len(wake) != 1:
+        raise BadInput(f"{found[0]}: {len(rows)} conversions and {len(wake)} supply rows")
+    for row, vin in zip(rows, inputs):
+        if abs(row["vin"] - vin) > READ_BACK:
+            raise BadInput(f"{found[0]}: conversion {int(row['index'])} at {row['vin']} V, asked {vin} V")
+    return rows, wake[0]["vdd"]
+
+
+def write_csv(path, columns, rows):
+    with path.open("w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=columns)
+        writer.writeheader()
+        writer.writerows(rows)
+
+
+def search_thresholds(args):
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    search = first_brackets({HIGH: tuple(args.high), LOW: tuple(args.low)})
+    brackets = dict(search)
+    ordered = {HIGH: True, LOW: True}
+    step = 0
+    with (out / "steps.csv").open("w", newline="") as handle:
+        steps = csv.writer(handle)
+        steps.writerow(("step", "aim", "vin", "dh", "dl"))
+        while any(ordered[name] and brackets[name][1] - brackets[name][0] > args.tolerance * 1e-3
+                  for name in (HIGH, LOW)):
+            if step == args.max_runs:
+                raise BadInput(f"not within {args.tolerance} mV after {step} runs: {brackets}")
+            inputs, aims = plan(brackets, step, step == 0)
+            rows, vdd = stage_run(args, out / f"run{step + 1}", inputs)
+            found = decisions(rows, vdd)
+            for aim, (vin, high, low) in zip(aims, found):
+                steps.writerow((step + 1, aim, f"{vin:.6f}", high, low))
+            handle.flush()
+            if step == 0:
+                confirmed(found)
+            fresh, flags = update(brackets, found)
+            for name in (HIGH, LOW):
+                if ordered[name]:
+                    brackets[name], ordered[name] = fresh[name], flags[name]
+            step += 1
+    table = []
+    for name in (HIGH, LOW):
+        below, above = brackets[name]
+        table.append({"corner": args.corner, "incm": args.incm, "comparator": name,
+                      "below_mv": f"{below * 1e3:.4f}", "above_mv": f"{above * 1e3:.4f}",
+                      "threshold_mv": f"{(below + above) / 2 * 1e3:.4f}",
+                      "ordered": "yes" if ordered[name] else "no", "runs": step})
+        print(f"threshold_{name}_mv = {(below + above) / 2 * 1e3:.4f}")
+    write_csv(out / "thresholds.csv", THRESHOLD_COLUMNS, table)
+    return 0
+
+
+def read_thresholds(path, corner, incm):
+    rows = {}
+    path = Path(path)
+    if not path.is_file():
+        raise BadInput(f"{path}: missing")
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or tuple(reader.fieldnames) != THRESHOLD_COLUMNS:
+            raise BadInput(f"{path}: columns are {reader.fieldnames}")
+        for row in reader:
+            try:
+                if row["corner"] == corner and abs(float(row["incm"]) - incm) < 1e-9:
+                    rows[row["comparator"]] = float(row["threshold_mv"]) * 1e-3
+            except ValueError:
+                raise BadInput(f"{path}: not a number in {row}") from None
+    if set(rows) != {HIGH, LOW}:
+        raise BadInput(f"{path}: no thresholds for {corner} at incm {incm}")
+    return rows
+
+
+def near_threshold(args):
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    thresholds = read_thresholds(args.thresholds, args.corner, args.incm)
+    runs, centres = near_inputs(thresholds)
+    table = []
+    for number, points in enumerate(runs, start=1):
+        inputs = [on_grid(centres[name] + offset) for name, offset in points]
+        rows, vdd = stage_run(args, out / f"run{number}", inputs)
+        for entry in near_rows(points, centres, rows, vdd):
+            table.append({"corner": args.corner, "incm": args.incm} | {
+                key: f"{value:.5g}" if isinstance(value, float) else value for key, value in entry.items()})
+    write_csv(out / "near.csv", NEAR_COLUMNS, table)
+    print(f"ripple_mv = {max(float(row['ripple_mv']) for row in table):.4g}")
+    print(f"error_mv = {max(abs(float(row['error_less_offset_mv'])) for row in table):.4g}")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.add_argument("mode", choices=("threshold", "near"))
+    parser.add_argument("--corner", required=True)
+    parser.add_argument("--out", required=True, help="folder of this sweep's runs")
+    parser.add_argument("--incm", type=float, default=0.0, help="input common mode against VCM, V")
+    parser.add_argument("--config", default="signoff/kedring.toml")
+    parser.add_argument("--root", default=".", help="the project's root")
+    parser.add_argument("--tolerance", type=float, default=0.5, help="width of the final bracket, mV")
+    parser.add_argument("--max-runs", type=int, default=8)
+    parser.add_argument("--high", type=float, nargs=2, default=SEARCH[HIGH], help="search range, V")
+    parser.add_argument("--low", type=float, nargs=2, default=SEARCH[LOW], help="search range, V")
+    parser.add_argument("--thresholds", help="thresholds.csv of a threshold sweep, for near")
+    args = parser.parse_args(argv)
+    try:
+        if args.mode == "threshold":
+            return search_thresholds(args)
+        if not args.thresholds:
+            raise BadInput("near needs --thresholds")
+        return near_threshold(args)
+    except BadInput as error:
+        print(f"decision_sweep: error: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,199 @@
+# =============================================================================
+# test_decision_sweep.py    Known answers for the in-stage threshold sweep
+# =============================================================================
+
+import csv
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "design"))
+import decision_sweep as sweep  # noqa: E402
+
+VDD, VREF = 1.08, 0.5
+HIGH_TRUE, LOW_TRUE = 0.1391234, -0.1203456
+
+
+def row(index, vin, high, low, residue=None, ripple=0.2e-3):
+    decision = high + low - 1
+    return {"run": 1, "index": index, "vin": vin, "vref": VREF, "vcm": 0.6,
+            "residue": 2 * vin - decision * VREF if residue is None else residue,
+            "cm": 0.6, "dh": high * VDD, "dl": low * VDD, "valid": VDD, "ripple": ripple}
+
+
+def stage(inputs, high=HIGH_TRUE, low=LOW_TRUE):
+    """Conversions of an ideal stage with the given thresholds, inputs read back at six digits."""
+    return [row(index, float(f"{vin:.6g}"), int(vin > high), int(vin > low))
+            for index, vin in enumerate(inputs, start=1)]
+
+
+# -----------------------------------------------------------------------------
+# Decisions and brackets
+# -----------------------------------------------------------------------------
+
+def test_levels_become_decisions():
+    found = sweep.decisions([row(1, 0.2, 1, 1), row(2, 0.0, 0, 1), row(3, -0.2, 0, 0)], VDD)
+    assert found == [(0.2, 1, 1), (0.0, 0, 1), (-0.2, 0, 0)]
+
+
+def test_level_between_rails_fails():
+    bad = row(1, 0.13, 1, 1)
+    bad["dh"] = 0.5 * VDD
+    with pytest.raises(sweep.BadInput):
+        sweep.decisions([bad], VDD)
+
+
+def test_bracket_closes_on_the_threshold():
+    points = [(0.10, 0), (0.13, 0), (0.15, 1), (0.20, 1)]
+    assert sweep.narrowed((0.0, 0.3), points) == (0.13, 0.15, True)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_bracket_in_either_order(order):
+    points = [(0.10, 0), (0.13, 0), (0.15, 1), (0.20, 1)][::order]
+    assert sweep.narrowed((0.0, 0.3), points)[:2] == (0.13, 0.15)
+
+
+def test_unordered_decisions_give_a_band():
+    points = [(0.138, 0), (0.1395, 0), (0.139, 1), (0.141, 1)]
+    assert sweep.narrowed((0.1, 0.2), points) == (0.139, 0.1395, False)
+
+
+def test_first_run_spans_the_range_and_is_on_the_grid():
+    inputs, aims = sweep.plan({sweep.HIGH: (0.0, 0.3), sweep.LOW: (-0.3, 0.0)}, 0, True)
+    assert len(inputs) == sweep.SLOTS
+    assert inputs[0] == 0.0 and max(inputs) == pytest.approx(0.3) and min(inputs) == pytest.approx(-0.3)
+    assert aims[:4] == [sweep.HIGH, sweep.LOW, sweep.HIGH, sweep.LOW]
+    assert all(abs(vin / sweep.GRID - round(vin / sweep.GRID)) < 1e-6 for vin in inputs)
+
+
+def test_threshold_outside_the_range_fails():
+    found = [(vin, 0, int(vin > LOW_TRUE)) for vin in (0.0, 0.1, 0.2, 0.3)]
+    with pytest.raises(sweep.BadInput, match="high"):
+        sweep.confirmed(found)
+
+
+# -----------------------------------------------------------------------------
+# Whole search against an ideal stage
+# -----------------------------------------------------------------------------
+
+def run_search(tmp_path, monkeypatch, high=HIGH_TRUE, low=LOW_TRUE, tolerance=0.05):
+    monkeypatch.setattr(sweep, "stage_run", lambda args, folder, inputs: (stage(inputs, high, low), VDD))
+    out = tmp_path / "search"
+    assert sweep.main(["threshold", "--corner", "tt", "--out", str(out), "--tolerance", str(tolerance)]) == 0
+    with (out / "thresholds.csv").open() as handle:
+        return {entry["comparator"]: entry for entry in csv.DictReader(handle)}
+
+
+def test_search_finds_both_thresholds_with_their_signs(tmp_path, monkeypatch):
+    found = run_search(tmp_path, monkeypatch)
+    assert float(found["high"]["threshold_mv"]) == pytest.approx(HIGH_TRUE * 1e3, abs=0.05)
+    assert float(found["low"]["threshold_mv"]) == pytest.approx(LOW_TRUE * 1e3, abs=0.05)
+    assert found["high"]["ordered"] == found["low"]["ordered"] == "yes"
+    assert float(found["high"]["above_mv"]) - float(found["high"]["below_mv"]) <= 0.05
+
+
+def test_search_of_an_asymmetric_pair(tmp_path, monkeypatch):
+    found = run_search(tmp_path, monkeypatch, high=0.0912, low=-0.2177, tolerance=0.5)
+    assert float(found["high"]["threshold_mv"]) == pytest.approx(91.2, abs=0.5)
+    assert float(found["low"]["threshold_mv"]) == pytest.approx(-217.7, abs=0.5)
+
+
+def test_search_with_a_threshold_out_of_range_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(sweep, "stage_run", lambda args, folder, inputs: (stage(inputs, 0.35, LOW_TRUE), VDD))
+    assert sweep.main(["threshold", "--corner", "tt", "--out", str(tmp_path / "out")]) == 1
+    assert not (tmp_path / "out" / "thresholds.csv").exists()
+
+
+# -----------------------------------------------------------------------------
+# Near-threshold conversions
+# -----------------------------------------------------------------------------
+
+def near_case(errors, ripples):
+    runs, centres = sweep.near_inputs({sweep.HIGH: 0.125, sweep.LOW: -0.125})
+    points = runs[0]
+    rows = []
+    for index, ((name, offset), error, ripple) in enumerate(zip(points, errors, ripples), start=1):
+        vin = sweep.on_grid(centres[name] + offset)
+        high, low = int(vin > 0.125), int(vin > -0.125)
+        rows.append(row(index, vin, high, low, 2 * vin - (high + low - 1) * VREF + error, ripple))
+    return points, centres, rows
+
+
+def test_near_inputs_cover_both_thresholds_on_both_sides():
+    runs, _ = sweep.near_inputs({sweep.HIGH: 0.125, sweep.LOW: -0.125})
+    points = runs[0] + runs[1]
+    for name in (sweep.HIGH, sweep.LOW):
+        offsets = sorted(offset for aim, offset in points if aim == name)
+        assert offsets == sorted(sweep.NEAR_OFFSETS)
+    assert [aim for aim, _ in runs[0][:2]] == [sweep.HIGH, sweep.LOW]
+
+
+def test_near_error_is_taken_against_the_decision_used():
+    errors = [0.0] * 9
+    errors[4] = 0.9e-3
+    points, centres, rows = near_case(errors, [0.1e-3] * 9)
+    # a conversion a quarter millivolt below the threshold took the other decision
+    rows[4]["dh"] = VDD - rows[4]["dh"]
+    rows[4]["residue"] += (1 if rows[4]["dh"] < VDD / 2 else -1) * VREF
+    result = sweep.near_rows(points, centres, rows, VDD)
+    assert result[4]["error_mv"] == pytest.approx(0.9)
+    assert result[4]["error_less_offset_mv"] == pytest.approx(0.9 * 8 / 9)
+    assert result[0]["error_less_offset_mv"] == pytest.approx(-0.1)
+
+
+@pytest.mark.parametrize("ripples", [(0.3e-3, 0.8e-3), (0.8e-3, 0.3e-3)])
+def test_near_ripple_in_either_order(ripples):
+    points, centres, rows = near_case([0.0] * 9, [0.1e-3] * 7 + list(ripples))
+    result = sweep.near_rows(points, centres, rows, VDD)
+    assert max(entry["ripple_mv"] for entry in result) == pytest.approx(0.8)
+
+
+def test_near_input_that_was_not_applied_fails():
+    points, centres, rows = near_case([0.0] * 9, [0.1e-3] * 9)
+    rows[2]["vin"] += 10e-6
+    with pytest.raises(sweep.BadInput):
+        sweep.near_rows(points, centres, rows, VDD)
+
+
+# -----------------------------------------------------------------------------
+# Files
+# -----------------------------------------------------------------------------
+
+def test_missing_thresholds_fail(tmp_path):
+    with pytest.raises(sweep.BadInput):
+        sweep.read_thresholds(tmp_path / "thresholds.csv", "tt", 0.0)
+
+
+def test_garbled_thresholds_fail(tmp_path):
+    path = tmp_path / "thresholds.csv"
+    sweep.write_csv(path, sweep.THRESHOLD_COLUMNS, [
+        {"corner": "tt", "incm": 0.0, "comparator": "high", "below_mv": 1, "above_mv": 2,
+         "threshold_mv": "1.5x", "ordered": "yes", "runs": 1},
+        {"corner": "tt", "incm": 0.0, "comparator": "low", "below_mv": 1, "above_mv": 2,
+         "threshold_mv": "-1.5", "ordered": "yes", "runs": 1}])
+    with pytest.raises(sweep.BadInput):
+        sweep.read_thresholds(path, "tt", 0.0)
+
+
+def test_thresholds_of_another_corner_are_not_used(tmp_path):
+    path = tmp_path / "thresholds.csv"
+    sweep.write_csv(path, sweep.THRESHOLD_COLUMNS, [
+        {"corner": "ss_cold", "incm": 0.0, "comparator": name, "below_mv": 1, "above_mv": 2,
+         "threshold_mv": 1.5, "ordered": "yes", "runs": 1} for name in ("high", "low")])
+    with pytest.raises(sweep.BadInput):
+        sweep.read_thresholds(path, "tt", 0.0)
+    assert sweep.read_thresholds(path, "ss_cold", 0.0) == {"high": 1.5e-3, "low": 1.5e-3}
+
+
+def test_near_without_thresholds_fails(tmp_path):
+    assert sweep.main(["near", "--corner", "tt", "--out", str(tmp_path)]) == 1
+
+
+def test_run_without_conversions_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(sweep.subprocess, "run", lambda *args, **kwargs: None)
+    args = sweep.argparse.Namespace(config="x.toml", corner="tt", incm=0.0, root=".")
+    (tmp_path / "run1").mkdir()
+    with pytest.raises(sweep.BadInput):
+        sweep.stage_run(args, tmp_path / "run1", [0.1] * 9)
