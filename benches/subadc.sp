@@ -81,7 +81,8 @@ RINM   INMS   VINM   50
 * Devices under test and loads
 * -----------------------------------------------------------------------------
 XPH    CLK PH_EN READYB PSE PSEB PS PSB PA PAB LATCH HOLD SAMPLE_NEXT SAMPLE_NEXT_L VDDP 0 phases
-XDUT   VINP VINM VREFP VREFM PSE PSEB PS PSB LATCH HOLD CMP_EN READYB DH DL VDDA 0 subadc
+XDUT   VINP VINM VREFP VREFM PSE PSEB PS PSB LATCH HOLD CMP_EN READYB DHS DLS DH DL VDDA 0
++ subadc
 
 * phase loads as in the phase generator testbench
 CPSE   PSE    0  60f
@@ -102,7 +103,11 @@ XCW7   LATCH  0  cparasitic c=30f
 XCW10  HOLD   0  cparasitic c=30f
 XCW11  READYB 0  cparasitic c=20f
 
-* sub-DAC gates and the route to them
+* sub-DAC gates and the route to them, and the pins as in the stage
+CDHS   DHS    0  10f
+CDLS   DLS    0  10f
+XCW12  DHS    0  cparasitic c=15f
+XCW13  DLS    0  cparasitic c=15f
 CDH    DH     0  20f
 CDL    DL     0  20f
 XCW8   DH     0  cparasitic c=30f

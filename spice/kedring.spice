@@ -28,9 +28,9 @@ XPHASES CLK PH_EN READYB PSE PSEB PS PSB PA PAB LATCH HOLD SAMPLE_NEXT SAMPLE_NE
 * -----------------------------------------------------------------------------
 * Decision
 * -----------------------------------------------------------------------------
-XSUBADC VINP VINM VREFP VREFM PSE PSEB PS PSB LATCH HOLD CMP_EN READYB DH DL VDD VSS
-+ subadc
-XSUBDAC CSAP CSBP CSAM CSBM DH DL PA PAB VREFP VREFM VDD VSS subdac
+XSUBADC VINP VINM VREFP VREFM PSE PSEB PS PSB LATCH HOLD CMP_EN READYB DHS DLS DH DL
++ VDD VSS subadc
+XSUBDAC CSAP CSBP CSAM CSBM DHS DLS PA PAB VREFP VREFM VDD VSS subdac
 
 * -----------------------------------------------------------------------------
 * Residue
@@ -54,9 +54,11 @@ XCWLAT  LATCH VSS cparasitic c=30f
 XCWHOLD HOLD  VSS cparasitic c=30f
 XCWRDY  READYB VSS cparasitic c=20f
 
-* Decisions across to the sub-DAC
-XCWDH DH VSS cparasitic c=30f
-XCWDL DL VSS cparasitic c=30f
+* Decisions across to the sub-DAC, and to the pins
+XCWDHS DHS VSS cparasitic c=15f
+XCWDLS DLS VSS cparasitic c=15f
+XCWDH  DH  VSS cparasitic c=30f
+XCWDL  DL  VSS cparasitic c=30f
 
 * Enables from the controller
 XCWBIAS BIAS_EN VSS cparasitic c=20f

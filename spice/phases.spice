@@ -43,22 +43,26 @@ XM15   AMP    AMPDB  VDD    VDD  sg13_lv_pmos w=2u     l=0.13u
 * Decision wait
 * -----------------------------------------------------------------------------
 * PA waits for READYB from the sub-ADC. LATEB falls a fixed delay after the
-* amplify delay has run out, and starts amplify without the decisions two
+* amplify delay has run out, and starts amplify without the decisions four
 * gates later, so a metastable comparator cannot stall the stage and a
 * decision latch that closed on a comparator still deciding has settled.
 * AMPB is a copy of AMPDB, so that the weak trip of AMPDB sees no extra load.
 XM84   AMPB   AMP    VSS    VSS  sg13_lv_nmos w=1u     l=0.13u
 XM85   AMPB   AMP    VDD    VDD  sg13_lv_pmos w=2u     l=0.13u
 XM86   LATR   AMPB   VDD    VDD  sg13_lv_pmos w=2u     l=0.13u
-XR5    LATR   LATX   VSS  rppd w=0.5u l=6u                          $ 3.2 kohm
+XR5    LATR   LATX   VSS  rppd w=0.5u l=4.5u                        $ 2.4 kohm
 XC5    LATX   VSS  cap_cmim w=5.1u l=5.1u                           $ 40 fF
 XM87   LATX   AMPB   VSS    VSS  sg13_lv_nmos w=1u     l=0.13u      $ clears LATX at the CLK fall
 XM88   LATEB  LATX   VSS    VSS  sg13_lv_nmos w=1u     l=0.13u
 XM89   LATEB  LATX   VDD    VDD  sg13_lv_pmos w=1u     l=0.13u
 XM90   LATED1 LATEB  VSS    VSS  sg13_lv_nmos w=0.5u   l=0.13u
 XM91   LATED1 LATEB  VDD    VDD  sg13_lv_pmos w=1u     l=0.13u
-XM92   LATEBD LATED1 VSS    VSS  sg13_lv_nmos w=1u     l=0.13u
-XM93   LATEBD LATED1 VDD    VDD  sg13_lv_pmos w=2u     l=0.13u
+XM92   LATED2 LATED1 VSS    VSS  sg13_lv_nmos w=0.5u   l=0.13u
+XM93   LATED2 LATED1 VDD    VDD  sg13_lv_pmos w=1u     l=0.13u
+XM102  LATED3 LATED2 VSS    VSS  sg13_lv_nmos w=0.5u   l=0.13u
+XM103  LATED3 LATED2 VDD    VDD  sg13_lv_pmos w=1u     l=0.13u
+XM104  LATEBD LATED3 VSS    VSS  sg13_lv_nmos w=1u     l=0.13u
+XM105  LATEBD LATED3 VDD    VDD  sg13_lv_pmos w=2u     l=0.13u
 
 * -----------------------------------------------------------------------------
 * Amplify phases

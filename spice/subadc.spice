@@ -2,8 +2,8 @@
 * subadc.spice    Two-comparator sub-ADC with switched-capacitor front end
 * =============================================================================
 
-.subckt subadc VINP VINM VREFP VREFM PSE PSEB PS PSB LATCH HOLD CMP_EN READYB DH DL
-+ VDD VSS
+.subckt subadc VINP VINM VREFP VREFM PSE PSEB PS PSB LATCH HOLD CMP_EN READYB DHS DLS DH
++ DL VDD VSS
 
 * Each comparator samples the input on its own capacitors, top plates at
 * VREFP until PSE falls and bottom plates on the input until PS falls, as the
@@ -145,8 +145,10 @@ XMHB4  HOLDI  HOLDB  VDD    VDD sg13_lv_pmos w=2u    l=0.13u
 
 * DH, latch node XH = NOT QH. The clocked devices sit at the rails, where
 * their gate edges cannot kick the latch node, and the latch nodes carry only
-* the keeper loop and one small output inverter, so that a latch that closes
-* on a comparator still deciding resolves in tens of picoseconds.
+* the keeper loop and small inverters, so that a latch that closes on a
+* comparator still deciding resolves in tens of picoseconds. DHS and DLS
+* drive the sub-DAC through light gates, and DH and DL are the same decisions
+* buffered for the pins.
 XMH1   NODEH1 HOLDI  VDD    VDD sg13_lv_pmos w=2u    l=0.13u
 XMH2   XH     QH     NODEH1 VDD sg13_lv_pmos w=2u    l=0.13u
 XMH3   XH     QH     NODEH2 VSS sg13_lv_nmos w=1u    l=0.13u
@@ -157,12 +159,12 @@ XMH7   XH     XHB    NODEH4 VSS sg13_lv_nmos w=0.5u  l=0.13u
 XMH8   NODEH4 HOLDI  VSS    VSS sg13_lv_nmos w=0.5u  l=0.13u
 XMH9   XHB    XH     VSS    VSS sg13_lv_nmos w=0.5u  l=0.13u
 XMH10  XHB    XH     VDD    VDD sg13_lv_pmos w=1u    l=0.13u
-XMH11  XHO    XH     VSS    VSS sg13_lv_nmos w=0.5u  l=0.13u
-XMH12  XHO    XH     VDD    VDD sg13_lv_pmos w=1u    l=0.13u
-XMH13  DHB    XHO    VSS    VSS sg13_lv_nmos w=1u    l=0.13u
-XMH14  DHB    XHO    VDD    VDD sg13_lv_pmos w=2u    l=0.13u
-XMH15  DH     DHB    VSS    VSS sg13_lv_nmos w=3u    l=0.13u     $ sub-DAC, wire and pin, 100 fF
-XMH16  DH     DHB    VDD    VDD sg13_lv_pmos w=6u    l=0.13u     $ sub-DAC, wire and pin, 100 fF
+XMH11  DHS    XH     VSS    VSS sg13_lv_nmos w=1u    l=0.13u     $ sub-DAC and wire, 25 fF
+XMH12  DHS    XH     VDD    VDD sg13_lv_pmos w=2u    l=0.13u     $ sub-DAC and wire, 25 fF
+XMH13  DHB    DHS    VSS    VSS sg13_lv_nmos w=0.5u  l=0.13u
+XMH14  DHB    DHS    VDD    VDD sg13_lv_pmos w=1u    l=0.13u
+XMH15  DH     DHB    VSS    VSS sg13_lv_nmos w=1.5u  l=0.13u     $ pin, 50 fF
+XMH16  DH     DHB    VDD    VDD sg13_lv_pmos w=3u    l=0.13u     $ pin, 50 fF
 
 * DL = NOT QL, latch node XL = NOT QL
 XML1   NODEL1 HOLDI  VDD    VDD sg13_lv_pmos w=2u    l=0.13u
@@ -175,10 +177,14 @@ XML7   XL     XLB    NODEL4 VSS sg13_lv_nmos w=0.5u  l=0.13u
 XML8   NODEL4 HOLDI  VSS    VSS sg13_lv_nmos w=0.5u  l=0.13u
 XML9   XLB    XL     VSS    VSS sg13_lv_nmos w=0.5u  l=0.13u
 XML10  XLB    XL     VDD    VDD sg13_lv_pmos w=1u    l=0.13u
-XML11  XLO    XL     VSS    VSS sg13_lv_nmos w=0.5u  l=0.13u
-XML12  XLO    XL     VDD    VDD sg13_lv_pmos w=1u    l=0.13u
-XML13  DL     XLO    VSS    VSS sg13_lv_nmos w=3u    l=0.13u     $ sub-DAC, wire and pin, 100 fF
-XML14  DL     XLO    VDD    VDD sg13_lv_pmos w=6u    l=0.13u     $ sub-DAC, wire and pin, 100 fF
+XML11  XLO    XL     VSS    VSS sg13_lv_nmos w=1u    l=0.13u
+XML12  XLO    XL     VDD    VDD sg13_lv_pmos w=2u    l=0.13u
+XML13  DLS    XLO    VSS    VSS sg13_lv_nmos w=1u    l=0.13u     $ sub-DAC and wire, 25 fF
+XML14  DLS    XLO    VDD    VDD sg13_lv_pmos w=2u    l=0.13u     $ sub-DAC and wire, 25 fF
+XML15  DLB    XL     VSS    VSS sg13_lv_nmos w=0.5u  l=0.13u
+XML16  DLB    XL     VDD    VDD sg13_lv_pmos w=1u    l=0.13u
+XML17  DL     DLB    VSS    VSS sg13_lv_nmos w=1.5u  l=0.13u     $ pin, 50 fF
+XML18  DL     DLB    VDD    VDD sg13_lv_pmos w=3u    l=0.13u     $ pin, 50 fF
 
 * -----------------------------------------------------------------------------
 * Wire loads
