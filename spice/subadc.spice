@@ -153,12 +153,12 @@ XMH1   NODEH1 HOLDI  VDD    VDD sg13_lv_pmos w=2u    l=0.13u
 XMH2   XH     QH     NODEH1 VDD sg13_lv_pmos w=2u    l=0.13u
 XMH3   XH     QH     NODEH2 VSS sg13_lv_nmos w=1u    l=0.13u
 XMH4   NODEH2 HOLDB  VSS    VSS sg13_lv_nmos w=1u    l=0.13u
-XMH5   NODEH3 HOLDB  VDD    VDD sg13_lv_pmos w=1u    l=0.13u
-XMH6   XH     XHB    NODEH3 VDD sg13_lv_pmos w=1u    l=0.13u
-XMH7   XH     XHB    NODEH4 VSS sg13_lv_nmos w=0.5u  l=0.13u
-XMH8   NODEH4 HOLDI  VSS    VSS sg13_lv_nmos w=0.5u  l=0.13u
-XMH9   XHB    XH     VSS    VSS sg13_lv_nmos w=0.5u  l=0.13u
-XMH10  XHB    XH     VDD    VDD sg13_lv_pmos w=1u    l=0.13u
+XMH5   NODEH3 HOLDB  VDD    VDD sg13_lv_pmos w=4u    l=0.13u     $ strong keeper, resolves in 50 ps
+XMH6   XH     XHB    NODEH3 VDD sg13_lv_pmos w=4u    l=0.13u
+XMH7   XH     XHB    NODEH4 VSS sg13_lv_nmos w=2u    l=0.13u
+XMH8   NODEH4 HOLDI  VSS    VSS sg13_lv_nmos w=2u    l=0.13u
+XMH9   XHB    XH     VSS    VSS sg13_lv_nmos w=2u    l=0.13u
+XMH10  XHB    XH     VDD    VDD sg13_lv_pmos w=4u    l=0.13u
 XMH11  DHS    XH     VSS    VSS sg13_lv_nmos w=1u    l=0.13u     $ sub-DAC and wire, 25 fF
 XMH12  DHS    XH     VDD    VDD sg13_lv_pmos w=2u    l=0.13u     $ sub-DAC and wire, 25 fF
 XMH13  DHB    DHS    VSS    VSS sg13_lv_nmos w=0.5u  l=0.13u
@@ -171,12 +171,12 @@ XML1   NODEL1 HOLDI  VDD    VDD sg13_lv_pmos w=2u    l=0.13u
 XML2   XL     QL     NODEL1 VDD sg13_lv_pmos w=2u    l=0.13u
 XML3   XL     QL     NODEL2 VSS sg13_lv_nmos w=1u    l=0.13u
 XML4   NODEL2 HOLDB  VSS    VSS sg13_lv_nmos w=1u    l=0.13u
-XML5   NODEL3 HOLDB  VDD    VDD sg13_lv_pmos w=1u    l=0.13u
-XML6   XL     XLB    NODEL3 VDD sg13_lv_pmos w=1u    l=0.13u
-XML7   XL     XLB    NODEL4 VSS sg13_lv_nmos w=0.5u  l=0.13u
-XML8   NODEL4 HOLDI  VSS    VSS sg13_lv_nmos w=0.5u  l=0.13u
-XML9   XLB    XL     VSS    VSS sg13_lv_nmos w=0.5u  l=0.13u
-XML10  XLB    XL     VDD    VDD sg13_lv_pmos w=1u    l=0.13u
+XML5   NODEL3 HOLDB  VDD    VDD sg13_lv_pmos w=4u    l=0.13u     $ strong keeper, resolves in 50 ps
+XML6   XL     XLB    NODEL3 VDD sg13_lv_pmos w=4u    l=0.13u
+XML7   XL     XLB    NODEL4 VSS sg13_lv_nmos w=2u    l=0.13u
+XML8   NODEL4 HOLDI  VSS    VSS sg13_lv_nmos w=2u    l=0.13u
+XML9   XLB    XL     VSS    VSS sg13_lv_nmos w=2u    l=0.13u
+XML10  XLB    XL     VDD    VDD sg13_lv_pmos w=4u    l=0.13u
 XML11  XLO    XL     VSS    VSS sg13_lv_nmos w=1u    l=0.13u
 XML12  XLO    XL     VDD    VDD sg13_lv_pmos w=2u    l=0.13u
 XML13  DLS    XLO    VSS    VSS sg13_lv_nmos w=1u    l=0.13u     $ sub-DAC and wire, 25 fF
