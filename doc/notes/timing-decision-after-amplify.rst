@@ -19,7 +19,7 @@ are held in latches that close on HOLD, which rises with READYB or LATEB and
 stays high until LATCH falls, so a decision that comes after the fallback
 reaches neither the sub-DAC nor DH and DL during amplify. An undecided
 comparator is taken as D = 0 for its side, which the redundancy of the
-stage absorbs. At ss_cold the fallback starts amplify 2.66 ns after CLK
+stage absorbs. At ss_cold the fallback starts amplify 2.70 ns after CLK
 against 2.20 ns with early decisions (phase generator testbench).
 
 Holding the sub-DAC switches instead, with PA on its own delay, was tried and
