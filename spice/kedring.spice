@@ -27,13 +27,15 @@
 * PMOS half on (2.2 uA at ff_hot, VDD 1.08 V, VDDD 1.32 V).
 XCLKLS  CLK PMC_CLK VDD VDDD VSS levelshift
 XPMC    PMC_CLK EN RST_N BIAS_EN PRE RING_EN CMP_EN PH_EN VALID VDDD VSS pmc
-XPHASES CLK PH_EN PSE PSEB PS PSB PA PAB LATCH SAMPLE_NEXT SAMPLE_NEXT_L VDD VSS phases
+XPHASES CLK PH_EN READYB PSE PSEB PS PSB PA PAB LATCH HOLD SAMPLE_NEXT SAMPLE_NEXT_L
++ VDD VSS phases
 
 * -----------------------------------------------------------------------------
 * Decision
 * -----------------------------------------------------------------------------
-XSUBADC VINP VINM VREFP VREFM LATCH CMP_EN DH DL VDD VSS subadc
-XSUBDAC CSAP CSBP CSAM CSBM DH DL PA PAB VREFP VREFM VDD VSS subdac
+XSUBADC VINP VINM VREFP VREFM PSE PSEB PS PSB LATCH HOLD CMP_EN READYB DHS DLS DH DL
++ VDD VSS subadc
+XSUBDAC CSAP CSBP CSAM CSBM DHS DLS PA PAB VREFP VREFM VDD VSS subdac
 
 * -----------------------------------------------------------------------------
 * Residue
@@ -54,10 +56,14 @@ XCWPSEB PSEB VSS cparasitic c=60f
 XCWPA   PA   VSS cparasitic c=60f
 XCWPAB  PAB  VSS cparasitic c=60f
 XCWLAT  LATCH VSS cparasitic c=30f
+XCWHOLD HOLD  VSS cparasitic c=30f
+XCWRDY  READYB VSS cparasitic c=20f
 
-* Decisions across to the sub-DAC
-XCWDH DH VSS cparasitic c=30f
-XCWDL DL VSS cparasitic c=30f
+* Decisions across to the sub-DAC, and to the pins
+XCWDHS DHS VSS cparasitic c=15f
+XCWDLS DLS VSS cparasitic c=15f
+XCWDH  DH  VSS cparasitic c=30f
+XCWDL  DL  VSS cparasitic c=30f
 
 * Controller clock and enables
 XCWPCLK PMC_CLK VSS cparasitic c=10f
