@@ -2,16 +2,20 @@
 # decision.mk    Design runs of the sub-ADC decisions in the stage
 # =============================================================================
 # Each sweep runs the stage testbench a few times at one corner. Results are
-# recorded in design/decision.rst; delete a folder to run it again.
+# recorded in doc/runs/decision.rst; delete a folder to run it again.
 
 DECISION_OUT     ?= build/design/decision
 DECISION_CORNERS ?= tt ss_cold ss_hot ff_cold ff_hot
 DECISION_NEAR    ?= ss_cold ss_hot
 DECISION_SWEEP   := $(PYTHON) design/decision_sweep.py
 
-.PHONY: decision decision-thresholds decision-common-mode decision-near
+# Search ranges of the first run, 25 mV either side of the ideal thresholds.
+# A threshold outside them stops its sweep with an error.
+DECISION_RANGE   ?= --high 0.1 0.15 --low -0.15 -0.1
 
-decision: decision-thresholds decision-common-mode decision-near
+.PHONY: decision decision-thresholds decision-common-mode decision-near decision-amplify
+
+decision: decision-thresholds decision-common-mode decision-near decision-amplify
 
 # -----------------------------------------------------------------------------
 # In-stage thresholds
@@ -21,18 +25,19 @@ decision: decision-thresholds decision-common-mode decision-near
 decision-thresholds: $(foreach corner,$(DECISION_CORNERS),$(DECISION_OUT)/threshold_$(corner)/thresholds.csv)
 
 $(DECISION_OUT)/threshold_%/thresholds.csv: build/pmc/pmc.spice
-	$(DECISION_SWEEP) threshold --corner $* --out $(@D) \
+	$(DECISION_SWEEP) threshold --corner $* --out $(@D) $(DECISION_RANGE) \
 		--tolerance $(if $(filter $*,$(DECISION_NEAR)),0.05,0.6)
 
-# input common mode 50 mV below and above VCM
+# Input common mode 50 mV below and above VCM, brackets of 3 mV. The
+# redundancy budget leaves 12 mV of shift once offset and aperture are taken.
 decision-common-mode: $(foreach corner,$(DECISION_CORNERS),\
 	$(DECISION_OUT)/common_below_$(corner)/thresholds.csv $(DECISION_OUT)/common_above_$(corner)/thresholds.csv)
 
 $(DECISION_OUT)/common_below_%/thresholds.csv: build/pmc/pmc.spice
-	$(DECISION_SWEEP) threshold --corner $* --incm -0.05 --tolerance 0.6 --out $(@D)
+	$(DECISION_SWEEP) threshold --corner $* --incm -0.05 --tolerance 3 $(DECISION_RANGE) --out $(@D)
 
 $(DECISION_OUT)/common_above_%/thresholds.csv: build/pmc/pmc.spice
-	$(DECISION_SWEEP) threshold --corner $* --incm 0.05 --tolerance 0.6 --out $(@D)
+	$(DECISION_SWEEP) threshold --corner $* --incm 0.05 --tolerance 3 $(DECISION_RANGE) --out $(@D)
 
 # -----------------------------------------------------------------------------
 # Near-threshold conversions
@@ -43,3 +48,13 @@ decision-near: $(foreach corner,$(DECISION_NEAR),$(DECISION_OUT)/near_$(corner)/
 
 $(DECISION_OUT)/near_%/near.csv: $(DECISION_OUT)/threshold_%/thresholds.csv
 	$(DECISION_SWEEP) near --corner $* --thresholds $< --out $(@D)
+
+# -----------------------------------------------------------------------------
+# Sub-DAC decisions during amplify
+# -----------------------------------------------------------------------------
+# The near-threshold decks again, with DHS, DLS, READYB and PA saved
+
+decision-amplify: $(foreach corner,$(DECISION_NEAR),$(DECISION_OUT)/amplify_$(corner)/amplify.csv)
+
+$(DECISION_OUT)/amplify_%/amplify.csv: $(DECISION_OUT)/near_%/near.csv
+	$(DECISION_SWEEP) amplify --corner $* --near $(<D) --out $(@D)

@@ -10,6 +10,10 @@ threshold  bisects both comparator thresholds with runs of nine inputs,
 near       runs inputs a fraction of a millivolt on either side of each
            threshold and writes the ripple and the residue error against the
            decision taken for every conversion (near.csv).
+amplify    reruns the decks of a near sweep with the sub-DAC decisions (DHS,
+           DLS), READYB and PA saved, and writes for every conversion when
+           amplify started and how far DHS and DLS moved during it
+           (amplify.csv).
 
 Each run is `signoff sim CONFIG stage` at one corner with fclk at 40 MS/s, so
 the stretch variant is not run. The decision of a conversion is read from DH
@@ -18,6 +22,7 @@ and DL at the fall of SAMPLE_NEXT.
 
 import argparse
 import csv
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -37,6 +42,12 @@ GRID = 1e-6
 READ_BACK = 1.5e-6
 NEAR_COLUMNS = ("corner", "incm", "comparator", "offset_mv", "vin", "decision",
                 "error_mv", "error_less_offset_mv", "ripple_mv")
+PROBE_COLUMNS = ("index", "clk", "ps", "latch", "enable", "ready", "pa", "read", "dhs_swing", "dls_swing")
+AMPLIFY_COLUMNS = ("corner", "run", "index", "vin", "ps_ns", "latch_ns", "enable_ns", "ready_ns",
+                   "pa_ns", "fallback", "dhs_swing_mv", "dls_swing_mv", "switched")
+# A sub-DAC decision that moves by more than a tenth of VDD while PA is high
+# counts as switched.
+SWITCHED = 0.1
 
 
 # -----------------------------------------------------------------------------
@@ -272,9 +283,129 @@ def near_threshold(args):
     return 0
 
 
+# -----------------------------------------------------------------------------
+# Amplify probe
+# -----------------------------------------------------------------------------
+# The probe deck is the stage deck of a near run with more nodes saved and
+# one more loop of measurements. Each measurement is preset to -1 because a
+# failed meas keeps its previous value.
+PROBE_SAVE = (" v(clk) v(xdut.ps) v(xdut.latch) v(xdut.xsubadc.eni) v(xdut.pa) v(xdut.readyb)"
+              " v(xdut.dhs) v(xdut.dls)")
+PROBE_LOOP = """
+echo "index,clk,ps,latch,enable,ready,pa,read,dhs_swing,dls_swing" > probe.csv
+let index = 1
+while index <= 9
+  let t_read = -1
+  let t_clk = -1
+  let t_ps = -1
+  let t_latch = -1
+  let t_enable = -1
+  let t_ready = -1
+  let t_pa = -1
+  let dhs_swing = -1
+  let dls_swing = -1
+  meas tran t_read when v(sample_next)=$&p_half fall=$&index
+  let t_from = t_read - 20n
+  meas tran t_clk when v(clk)=$&p_half rise=1 td=$&t_from
+  meas tran t_ps when v(xdut.ps)=$&p_half fall=1 td=$&t_clk
+  meas tran t_latch when v(xdut.latch)=$&p_half rise=1 td=$&t_clk
+  meas tran t_enable when v(xdut.xsubadc.eni)=$&p_half rise=1 td=$&t_clk
+  meas tran t_ready when v(xdut.readyb)=$&p_half fall=1 td=$&t_clk
+  meas tran t_pa when v(xdut.pa)=$&p_half rise=1 td=$&t_clk
+  meas tran dhs_swing pp v(xdut.dhs) from=$&t_pa to=$&t_read
+  meas tran dls_swing pp v(xdut.dls) from=$&t_pa to=$&t_read
+  echo "$&index,$&t_clk,$&t_ps,$&t_latch,$&t_enable,$&t_ready,$&t_pa,$&t_read,$&dhs_swing,$&dls_swing" >> probe.csv
+  let index = index + 1
+end
+"""
+
+
+def probe_deck(text):
+    """The stage deck with the probe's nodes saved and its loop ahead of .endc."""
+    lines = text.splitlines()
+    saves = [number for number, line in enumerate(lines) if line.lower().startswith("save ")]
+    ends = [number for number, line in enumerate(lines) if line.strip().lower() == ".endc"]
+    if len(saves) != 1 or len(ends) != 1 or saves[0] > ends[0]:
+        raise BadInput(f"stage deck with {len(saves)} save lines and {len(ends)} .endc lines")
+    lines[saves[0]] += PROBE_SAVE
+    lines[ends[0]:ends[0]] = PROBE_LOOP.strip("\n").splitlines()
+    return "\n".join(lines) + "\n"
+
+
+def amplify_rows(probe, conversions, vdd):
+    """Start of amplify and the sub-DAC decisions' movement during it, for each conversion."""
+    if len(probe) != len(conversions):
+        raise BadInput(f"{len(probe)} probe rows for {len(conversions)} conversions")
+    result = []
+    for entry, conversion in zip(probe, conversions):
+        index = int(entry["index"])
+        clk, ready, pa, read = entry["clk"], entry["ready"], entry["pa"], entry["read"]
+        edges = (entry["ps"], entry["latch"], entry["enable"])
+        if not (read - 20e-9 < clk < pa < read) or min(entry["dhs_swing"], entry["dls_swing"]) < 0 \
+                or not all(clk < edge < pa for edge in edges):
+            raise BadInput(f"conversion {index}: no amplify phase found "
+                           f"(CLK {clk:.4g} s, PA {pa:.4g} s, SAMPLE_NEXT {read:.4g} s)")
+        # READYB that never fell, or fell after PA, means the fallback started amplify
+        fallback = not clk < ready < pa
+        switched = max(entry["dhs_swing"], entry["dls_swing"]) > SWITCHED * vdd
+        result.append({
+            "index": index, "vin": conversion["vin"],
+            "ps_ns": (entry["ps"] - clk) * 1e9, "latch_ns": (entry["latch"] - clk) * 1e9,
+            "enable_ns": (entry["enable"] - clk) * 1e9,
+            "ready_ns": (ready - clk) * 1e9 if clk < ready < read else float("nan"),
+            "pa_ns": (pa - clk) * 1e9, "fallback": "yes" if fallback else "no",
+            "dhs_swing_mv": entry["dhs_swing"] * 1e3, "dls_swing_mv": entry["dls_swing"] * 1e3,
+            "switched": "yes" if switched else "no",
+        })
+    return result
+
+
+def spice_init(folder):
+    """ngspice's start-up file for the probe: the kit's OSDI models and the testbench settings."""
+    models = sorted(Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))
+    if not models:
+        raise BadInput("no OSDI models of the kit under $PDK_ROOT")
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    (folder / ".spiceinit").write_text("\n".join(lines + [f"osdi {path}" for path in models]) + "\n")
+
+
+def amplify_probe(args):
+    out = Path(args.out)
+    near = Path(args.near)
+    runs = sorted(near.glob("run*/spec/stage/*/run.sp"))
+    if not runs:
+        raise BadInput(f"{near}: no stage decks")
+    table = []
+    for deck in runs:
+        run = deck.parents[3].name
+        folder = out / run
+        folder.mkdir(parents=True, exist_ok=True)
+        for name in ("cells.spice",):
+            (folder / name).write_text((deck.parent / name).read_text())
+        (folder / "probe.sp").write_text(probe_deck(deck.read_text()))
+        spice_init(folder)
+        with (folder / "probe.log").open("w") as log:
+            subprocess.run(["ngspice", "-b", "probe.sp"], stdout=log, stderr=subprocess.STDOUT, cwd=folder,
+                           env=os.environ | {"SPICE_USERINIT_DIR": str(folder)}, check=False)
+        if not (folder / "probe.csv").is_file():
+            raise BadInput(f"{folder}: the probe wrote no probe.csv")
+        probe = stage_post.read_rows(folder / "probe.csv", PROBE_COLUMNS)
+        conversions = stage_post.read_rows(deck.with_name("conversions.csv"), stage_post.COLUMNS)
+        vdd = stage_post.read_rows(deck.with_name("wake.csv"), stage_post.WAKE_COLUMNS)[0]["vdd"]
+        for entry in amplify_rows(probe, conversions, vdd):
+            table.append({"corner": args.corner, "run": run} | {
+                key: f"{value:.5g}" if isinstance(value, float) else value for key, value in entry.items()})
+    write_csv(out / "amplify.csv", AMPLIFY_COLUMNS, table)
+    print(f"pa_ns = {max(float(row['pa_ns']) for row in table):.4g}")
+    print(f"enable_after_ps_ns = {min(float(row['enable_ns']) - float(row['ps_ns']) for row in table):.4g}")
+    print(f"fallbacks = {sum(row['fallback'] == 'yes' for row in table)}")
+    print(f"switched = {sum(row['switched'] == 'yes' for row in table)}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    parser.add_argument("mode", choices=("threshold", "near"))
+    parser.add_argument("mode", choices=("threshold", "near", "amplify"))
     parser.add_argument("--corner", required=True)
     parser.add_argument("--out", required=True, help="folder of this sweep's runs")
     parser.add_argument("--incm", type=float, default=0.0, help="input common mode against VCM, V")
@@ -285,10 +416,15 @@ def main(argv=None):
     parser.add_argument("--high", type=float, nargs=2, default=SEARCH[HIGH], help="search range, V")
     parser.add_argument("--low", type=float, nargs=2, default=SEARCH[LOW], help="search range, V")
     parser.add_argument("--thresholds", help="thresholds.csv of a threshold sweep, for near")
+    parser.add_argument("--near", help="folder of a near sweep, for amplify")
     args = parser.parse_args(argv)
     try:
         if args.mode == "threshold":
             return search_thresholds(args)
+        if args.mode == "amplify":
+            if not args.near:
+                raise BadInput("amplify needs --near")
+            return amplify_probe(args)
         if not args.thresholds:
             raise BadInput("near needs --thresholds")
         return near_threshold(args)

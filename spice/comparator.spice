@@ -76,8 +76,8 @@ XMN8   QN     QNB    NODEN2 VDD sg13_lv_pmos w=1.5u  l=0.13u
 * -----------------------------------------------------------------------------
 * Outputs
 * -----------------------------------------------------------------------------
-XMQ1   Q      QPB    VSS    VSS sg13_lv_nmos w=1u    l=0.13u
-XMQ2   Q      QPB    VDD    VDD sg13_lv_pmos w=2u    l=0.13u
+XMQ1   Q      QPB    VSS    VSS sg13_lv_nmos w=2u    l=0.13u     $ hold latch input, 9 um of gate
+XMQ2   Q      QPB    VDD    VDD sg13_lv_pmos w=4u    l=0.13u
 
 * DONE = NAND(QPB, QNB), high one gate after either latch starts to set
 XMD1   DONE   QPB    NODED  VSS sg13_lv_nmos w=1u    l=0.13u

@@ -135,13 +135,20 @@ XMY4   READYB DONEL  VDD    VDD sg13_lv_pmos w=1u    l=0.13u
 * -----------------------------------------------------------------------------
 * Clocked-inverter latches, open while HOLD is low. HOLD rises before PA,
 * so a decision that comes after the fallback start of amplify reaches
-* neither the sub-DAC nor DH and DL until LATCH has fallen. HOLDI and HOLDB
-* are restored locally, so that the latches close on sharp edges however
-* slowly HOLD rises along its wire.
-XMHB1  HOLDB  HOLD   VSS    VSS sg13_lv_nmos w=1u    l=0.13u
-XMHB2  HOLDB  HOLD   VDD    VDD sg13_lv_pmos w=2u    l=0.13u
-XMHB3  HOLDI  HOLDB  VSS    VSS sg13_lv_nmos w=1u    l=0.13u
-XMHB4  HOLDI  HOLDB  VDD    VDD sg13_lv_pmos w=2u    l=0.13u
+* neither the sub-DAC nor DH and DL until LATCH has fallen. HOLDB, HOLDI and
+* HOLDD are restored locally, so that the latches close on sharp edges
+* however slowly HOLD rises along its wire.
+XMHB1  HOLDB  HOLD   VSS    VSS sg13_lv_nmos w=2u    l=0.13u
+XMHB2  HOLDB  HOLD   VDD    VDD sg13_lv_pmos w=4u    l=0.13u
+XMHB3  HOLDI  HOLDB  VSS    VSS sg13_lv_nmos w=2u    l=0.13u
+XMHB4  HOLDI  HOLDB  VDD    VDD sg13_lv_pmos w=4u    l=0.13u
+
+* The input NMOS of each latch turns off on HOLDD, one gate after the keeper
+* NMOS has turned on with HOLDI. Turned off by HOLDB, it left a falling latch
+* node floating for a gate delay, and a node caught near mid-supply then
+* resolved after PA rose.
+XMHB5  HOLDD  HOLDI  VSS    VSS sg13_lv_nmos w=1u    l=0.13u
+XMHB6  HOLDD  HOLDI  VDD    VDD sg13_lv_pmos w=2u    l=0.13u
 
 * DH, latch node XH = NOT QH. The clocked devices sit at the rails, where
 * their gate edges cannot kick the latch node, and the latch nodes carry only
@@ -149,28 +156,28 @@ XMHB4  HOLDI  HOLDB  VDD    VDD sg13_lv_pmos w=2u    l=0.13u
 * comparator still deciding resolves in tens of picoseconds. DHS and DLS
 * drive the sub-DAC through light gates, and DH and DL are the same decisions
 * buffered for the pins.
-XMH1   NODEH1 HOLDI  VDD    VDD sg13_lv_pmos w=2u    l=0.13u
-XMH2   XH     QH     NODEH1 VDD sg13_lv_pmos w=2u    l=0.13u
-XMH3   XH     QH     NODEH2 VSS sg13_lv_nmos w=1u    l=0.13u
-XMH4   NODEH2 HOLDB  VSS    VSS sg13_lv_nmos w=1u    l=0.13u
+XMH1   NODEH1 HOLDI  VDD    VDD sg13_lv_pmos w=6u    l=0.13u     $ XH follows QH within a gate at ss_cold
+XMH2   XH     QH     NODEH1 VDD sg13_lv_pmos w=6u    l=0.13u
+XMH3   XH     QH     NODEH2 VSS sg13_lv_nmos w=3u    l=0.13u
+XMH4   NODEH2 HOLDD  VSS    VSS sg13_lv_nmos w=3u    l=0.13u
 XMH5   NODEH3 HOLDB  VDD    VDD sg13_lv_pmos w=4u    l=0.13u     $ strong keeper, resolves in 50 ps
 XMH6   XH     XHB    NODEH3 VDD sg13_lv_pmos w=4u    l=0.13u
 XMH7   XH     XHB    NODEH4 VSS sg13_lv_nmos w=2u    l=0.13u
 XMH8   NODEH4 HOLDI  VSS    VSS sg13_lv_nmos w=2u    l=0.13u
 XMH9   XHB    XH     VSS    VSS sg13_lv_nmos w=2u    l=0.13u
 XMH10  XHB    XH     VDD    VDD sg13_lv_pmos w=4u    l=0.13u
-XMH11  DHS    XH     VSS    VSS sg13_lv_nmos w=1u    l=0.13u     $ sub-DAC and wire, 25 fF
-XMH12  DHS    XH     VDD    VDD sg13_lv_pmos w=2u    l=0.13u     $ sub-DAC and wire, 25 fF
+XMH11  DHS    XH     VSS    VSS sg13_lv_nmos w=2u    l=0.13u     $ sub-DAC and wire, 25 fF
+XMH12  DHS    XH     VDD    VDD sg13_lv_pmos w=4u    l=0.13u     $ sub-DAC and wire, 25 fF
 XMH13  DHB    DHS    VSS    VSS sg13_lv_nmos w=0.5u  l=0.13u
 XMH14  DHB    DHS    VDD    VDD sg13_lv_pmos w=1u    l=0.13u
 XMH15  DH     DHB    VSS    VSS sg13_lv_nmos w=1.5u  l=0.13u     $ pin, 50 fF
 XMH16  DH     DHB    VDD    VDD sg13_lv_pmos w=3u    l=0.13u     $ pin, 50 fF
 
 * DL = NOT QL, latch node XL = NOT QL
-XML1   NODEL1 HOLDI  VDD    VDD sg13_lv_pmos w=2u    l=0.13u
-XML2   XL     QL     NODEL1 VDD sg13_lv_pmos w=2u    l=0.13u
-XML3   XL     QL     NODEL2 VSS sg13_lv_nmos w=1u    l=0.13u
-XML4   NODEL2 HOLDB  VSS    VSS sg13_lv_nmos w=1u    l=0.13u
+XML1   NODEL1 HOLDI  VDD    VDD sg13_lv_pmos w=6u    l=0.13u
+XML2   XL     QL     NODEL1 VDD sg13_lv_pmos w=6u    l=0.13u
+XML3   XL     QL     NODEL2 VSS sg13_lv_nmos w=3u    l=0.13u
+XML4   NODEL2 HOLDD  VSS    VSS sg13_lv_nmos w=3u    l=0.13u
 XML5   NODEL3 HOLDB  VDD    VDD sg13_lv_pmos w=4u    l=0.13u     $ strong keeper, resolves in 50 ps
 XML6   XL     XLB    NODEL3 VDD sg13_lv_pmos w=4u    l=0.13u
 XML7   XL     XLB    NODEL4 VSS sg13_lv_nmos w=2u    l=0.13u
@@ -179,8 +186,8 @@ XML9   XLB    XL     VSS    VSS sg13_lv_nmos w=2u    l=0.13u
 XML10  XLB    XL     VDD    VDD sg13_lv_pmos w=4u    l=0.13u
 XML11  XLO    XL     VSS    VSS sg13_lv_nmos w=1u    l=0.13u
 XML12  XLO    XL     VDD    VDD sg13_lv_pmos w=2u    l=0.13u
-XML13  DLS    XLO    VSS    VSS sg13_lv_nmos w=1u    l=0.13u     $ sub-DAC and wire, 25 fF
-XML14  DLS    XLO    VDD    VDD sg13_lv_pmos w=2u    l=0.13u     $ sub-DAC and wire, 25 fF
+XML13  DLS    XLO    VSS    VSS sg13_lv_nmos w=2u    l=0.13u     $ sub-DAC and wire, 25 fF
+XML14  DLS    XLO    VDD    VDD sg13_lv_pmos w=4u    l=0.13u     $ sub-DAC and wire, 25 fF
 XML15  DLB    XL     VSS    VSS sg13_lv_nmos w=0.5u  l=0.13u
 XML16  DLB    XL     VDD    VDD sg13_lv_pmos w=1u    l=0.13u
 XML17  DL     DLB    VSS    VSS sg13_lv_nmos w=1.5u  l=0.13u     $ pin, 50 fF

@@ -197,3 +197,77 @@ def test_run_without_conversions_fails(tmp_path, monkeypatch):
     (tmp_path / "run1").mkdir()
     with pytest.raises(sweep.BadInput):
         sweep.stage_run(args, tmp_path / "run1", [0.1] * 9)
+
+
+# -----------------------------------------------------------------------------
+# Amplify probe
+# -----------------------------------------------------------------------------
+
+DECK = """* stage
+.control
+set num_threads=1
+save v(outp) v(outm)
+tran 20p 300n 0 100p uic
+print power_uw
+.endc
+.end
+"""
+
+
+def probe_entry(index, ready_ns=1.6, pa_ns=2.1, dhs=0.0, dls=0.0):
+    clk = index * 25e-9
+    ready = -1.0 if ready_ns is None else clk + ready_ns * 1e-9
+    return {"index": index, "clk": clk, "ps": clk + 0.35e-9, "latch": clk + 0.15e-9, "enable": clk + 0.5e-9,
+            "ready": ready, "pa": clk + pa_ns * 1e-9,
+            "read": clk + 12.5e-9, "dhs_swing": dhs, "dls_swing": dls}
+
+
+def test_probe_deck_saves_and_measures_before_endc():
+    deck = sweep.probe_deck(DECK).splitlines()
+    assert deck[3] == "save v(outp) v(outm)" + sweep.PROBE_SAVE
+    assert deck.index(".endc") > deck.index("end") > deck.index("print power_uw")
+    assert any("v(xdut.dhs)" in line and "pp" in line for line in deck)
+
+
+def test_probe_deck_without_control_fails():
+    with pytest.raises(sweep.BadInput):
+        sweep.probe_deck("* stage\n.end\n")
+
+
+def test_amplify_start_and_fallback():
+    probe = [probe_entry(1), probe_entry(2, ready_ns=2.4, pa_ns=2.6), probe_entry(3, ready_ns=2.8, pa_ns=2.7),
+             probe_entry(4, ready_ns=None, pa_ns=2.7)]
+    conversions = [row(index, 0.125, 1, 1) for index in (1, 2, 3, 4)]
+    result = sweep.amplify_rows(probe, conversions, VDD)
+    assert result[0]["pa_ns"] == pytest.approx(2.1)
+    assert result[0]["ready_ns"] == pytest.approx(1.6)
+    assert (result[0]["ps_ns"], result[0]["latch_ns"], result[0]["enable_ns"]) == pytest.approx((0.35, 0.15, 0.5))
+    assert result[2]["ready_ns"] == pytest.approx(2.8)
+    assert [entry["fallback"] for entry in result] == ["no", "no", "yes", "yes"]
+
+
+@pytest.mark.parametrize("swings", [(0.5, 0.002), (0.002, 0.5)])
+def test_sub_dac_switch_in_either_decision(swings):
+    result = sweep.amplify_rows([probe_entry(1, dhs=swings[0], dls=swings[1]), probe_entry(2, dhs=0.05)],
+                                [row(1, 0.125, 1, 1), row(2, 0.125, 1, 1)], VDD)
+    assert [entry["switched"] for entry in result] == ["yes", "no"]
+    assert max(result[0]["dhs_swing_mv"], result[0]["dls_swing_mv"]) == pytest.approx(500)
+
+
+def test_amplify_without_pa_fails():
+    entry = probe_entry(1)
+    entry["pa"] = -1.0
+    with pytest.raises(sweep.BadInput):
+        sweep.amplify_rows([entry], [row(1, 0.125, 1, 1)], VDD)
+
+
+def test_enable_edge_missing_fails():
+    entry = probe_entry(1)
+    entry["enable"] = -1.0
+    with pytest.raises(sweep.BadInput):
+        sweep.amplify_rows([entry], [row(1, 0.125, 1, 1)], VDD)
+
+
+def test_amplify_with_missing_rows_fails():
+    with pytest.raises(sweep.BadInput):
+        sweep.amplify_rows([probe_entry(1)], [row(1, 0.125, 1, 1), row(2, 0.125, 1, 1)], VDD)
