@@ -3,6 +3,7 @@
 # =============================================================================
 # make crossed    every block bench and one stage run (40 MS/s, no mismatch)
 #                 at each corner of design/crossed.toml, two at a time
+# Results are recorded in doc/runs/crossed.rst.
 
 CROSSED_OUT     ?= build/design/crossed
 CROSSED_CORNERS := x_ss_cold_rcbcs,x_ff_cold_rcwcs,x_ff_hot_1v08,x_ss_hot_1v32,x_sf_cold_1v08,x_fs_cold_1v08

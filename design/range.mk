@@ -5,6 +5,7 @@
 # make range-corners                 ends at +-0.5 V at the five corners
 # Two simulations at a time. Each run keeps the other seven inputs of the
 # stage testbench, so its offset is the mean of nine errors as in the row.
+# Results are recorded in doc/runs/range.rst.
 
 RANGE_OUT     ?= build/design/range
 RANGE_EDGES   ?= 0.45 0.475 0.49 0.50 0.51

@@ -3,6 +3,7 @@
 # =============================================================================
 # make supply-crossing    ff_hot, VDDD 0.24 V above and below VDD, the clock
 #                         stopped low and high (four runs, two at a time)
+# Results are recorded in doc/runs/range.rst.
 
 SUPPLY_OUT ?= build/design/supply
 

@@ -46,12 +46,15 @@ XM15   AMP    AMPDB  VDD    VDD  sg13_lv_pmos w=2u     l=0.13u
 * amplify delay has run out, and starts amplify without the decisions four
 * gates later, so a metastable comparator cannot stall the stage and a
 * decision latch that closed on a comparator still deciding has settled.
+* The fixed delay is long because the amplify delay is an RC that shortens
+* with bcs passives while the comparators stay slow. With 0.1 ns the
+* fallback overtook decisions 50 mV from a threshold at ss, -40 C and bcs.
 * AMPB is a copy of AMPDB, so that the weak trip of AMPDB sees no extra load.
 XM84   AMPB   AMP    VSS    VSS  sg13_lv_nmos w=1u     l=0.13u
 XM85   AMPB   AMP    VDD    VDD  sg13_lv_pmos w=2u     l=0.13u
 XM86   LATR   AMPB   VDD    VDD  sg13_lv_pmos w=2u     l=0.13u
-XR5    LATR   LATX   VSS  rppd w=0.5u l=4.5u                        $ 2.4 kohm
-XC5    LATX   VSS  cap_cmim w=5.1u l=5.1u                           $ 40 fF
+XR5    LATR   LATX   VSS  rppd w=0.5u l=14.5u                       $ 7.5 kohm
+XC5    LATX   VSS  cap_cmim w=8.2u l=8.2u                           $ 100 fF
 XM87   LATX   AMPB   VSS    VSS  sg13_lv_nmos w=1u     l=0.13u      $ clears LATX at the CLK fall
 XM88   LATEB  LATX   VSS    VSS  sg13_lv_nmos w=1u     l=0.13u
 XM89   LATEB  LATX   VDD    VDD  sg13_lv_pmos w=1u     l=0.13u
