@@ -344,7 +344,9 @@ The sub-ADC testbench failed two decisions at x_ss_cold_rcbcs, and its
 threshold search ended at the edge of its range. The fallback started
 amplify ahead of decisions 50 mV from a threshold, as the note on the
 fallback describes. With the longer fallback delay the same testbench gave
-SUBADCX.
+no failure, thresholds of +124.6 mV and -124.6 mV, the slowest decision
+2.08 ns after CLK and PA 2.53 ns after it, so amplify now waits for the
+decisions. HOLD then leads PA by 0.30 ns.
 
 The core testbench, with its stand-in switches and ideal phases,
 limit-cycles at x_ff_cold_rcwcs (56.8 mV of ripple, 20.5 mV of error) and
