@@ -115,6 +115,19 @@ XCWHM  HM       VSS      cparasitic   c=2f
 XCWAM  A1M      VSS      cparasitic   c=1f
 
 * -----------------------------------------------------------------------------
+* Late output kick
+* -----------------------------------------------------------------------------
+XRK    PA       DLY      VSS      rppd         w=0.5u  l=96u             $ 50 kOhm
+XCK    DLY      VSS      cap_cmim     w=10.2u l=10.2u                    $ 156 fF
+XMKR   DLY      PAB      VSS      VSS      sg13_lv_nmos w=0.3u  l=0.13u  $ fast restore in reset
+XMK1P  LATEA    DLY      VDD      VDD      sg13_lv_pmos w=0.3u  l=0.5u
+XMK1N  LATEA    DLY      VSS      VSS      sg13_lv_nmos w=0.3u  l=0.5u
+XMK2P  LATE     LATEA    VDD      VDD      sg13_lv_pmos w=0.3u  l=0.13u
+XMK2N  LATE     LATEA    VSS      VSS      sg13_lv_nmos w=0.15u l=0.13u
+XCKP   LATE     OUTP     cap_cmim     w=1.2u  l=1.2u
+XCKM   LATE     OUTM     cap_cmim     w=1.2u  l=1.2u
+
+* -----------------------------------------------------------------------------
 * Output short in reset
 * -----------------------------------------------------------------------------
 XMSHN  OUTP     PAB      OUTM     VSS      sg13_lv_nmos w=2u    l=0.13u
