@@ -31,5 +31,5 @@ dz-mismatch: all
 # Inner nodes and the kick edge at one corner (CORNER=ss_cold)
 # -----------------------------------------------------------------------------
 dz-probe: all
-	signoff sim design/core.toml core_probe --corner $(CORNER) --samples 0 \
+	signoff sim design/dz.toml dz_probe --corner $(CORNER) --samples 0 \
 		--at fclk=40e6 --out $(DZ_OUT)/probe_$(CORNER) -j 1

@@ -19,11 +19,22 @@ fix of the dead zone. The 490 ohm stage-1 supply filter let the stage-1 trip
 points drift until the end of amplify (see the note Stage-1 supply filter made
 the output creep), and that drift pulled the output across the dead zone at
 0.4 mV/ns, at the price of 0.86 mV of output ripple. With the filter replaced
-by a tail current source the creep is gone and the dead zone shows again: the
-stage bench gives a residue error of 2.22 mV at ss_cold and 1.18 mV at ss_hot
-(schematic), inside the 4 mV limit, and ten mismatch samples at ss_cold
-(seed 7) give 1.26 mV to 2.53 mV. The closed-loop core bench at ss_cold gave
-3.62 mV with the filter and gives 1.33 mV with the tail.
+by a tail current source the creep is gone and the dead zone shows again. On
+the stage with the decision timing of the sub-ADC front end, the stage bench
+gives a residue error of 2.44 mV at ss_cold and 1.26 mV at ss_hot, so the
+stretch limit of 1.5 mV is missed at ss_cold (schematic).
+
+Why the gate cannot be narrowed at ss_cold
+------------------------------------------
+
+With the core's inner nodes saved at ss_cold, the NMOS gate device sits in
+saturation with DZN at 1.037 V and its source BNP at 0.27 V, while the output
+NMOS needs about 0.5 V on BNP to conduct. BPP ends between 0.57 V and 0.78 V.
+For both output devices to be weakly on, the gate would have to carry the
+stage-2 current with the 0.04 V that VDD - Vthn - |Vthp| leaves at 1.08 V and
+-40 C, which needs a gate drive above VDD. A wider gate moves in the
+subthreshold region by about 20 mV per doubling, and the changes that moved
+it further slowed stage 2 until the loop rang.
 
 Two ways to narrow the dead zone at ss_cold alone were tried in the stage
 bench with the tail (schematic):
@@ -38,7 +49,69 @@ bench with the tail (schematic):
    wider gate drops about 20 mV less at ss_cold, and that alone made the loop
    ring: 1.55 mV of ripple, and 11.4 mV in one mismatch sample.
 
-The operating point at ss_cold therefore has no room to narrow, and the dead
-zone stays as drawn. Still open: about 2.2 mV of the 4 mV residue budget goes
-to the dead zone at ss_cold. A dead zone that narrows late in amplify, timed
-from PA, has not been tried.
+Fix: a late output kick
+-----------------------
+
+The dead zone stays as drawn, and each conversion is made to end at the same
+edge of it. Each half of the ringamp is its own loop through its feedback
+capacitor, so the error of a half is set by the edge at which it stops. A
+delayed copy of PA, made in the ringamp from an rppd and cap_cmim delay and
+two inverters, steps both outputs up by about 6 mV through 2.2 fF each once
+the loop has stopped. Each half then returns from above and stops at the
+upper edge of its own dead zone, so the difference of the two edges becomes
+part of the common offset. At tt and the fast corners the output pair is
+weakly on, and the kick is settled as an ordinary small step.
+
+The kick lands 6.7 ns after PA rises at ss_cold, 6.1 ns at ss_hot and earlier
+at the other corners. It must come after the last ring at ss_cold, which ends
+near 7 ns on the first conversion after wake-up, and it must settle before the
+last 2 ns of amplify, which begin about 8.2 ns after PA. The delay node rises
+through 50 kOhm into 156 fF and is discharged in reset by an NMOS on PAB, so
+that every conversion starts from the same level. Its first inverter trips
+near mid-rail, which shortens the delay by about 6% from ss_cold to ss_hot.
+
+The stage bench at 40 MS/s gives the figures in the following table
+(schematic, ``make dz-matrix``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Residue error before (mV)
+     - Residue error with the kick (mV)
+     - Output ripple before (mV)
+     - Output ripple with the kick (mV)
+   * - tt
+     - 0.55
+     - 0.43
+     - 0.43
+     - 0.34
+   * - ss_cold
+     - 2.44
+     - 0.64
+     - 0.34
+     - 0.87
+   * - ss_hot
+     - 1.26
+     - 0.32
+     - 0.32
+     - 0.48
+   * - ff_cold
+     - 0.42
+     - 0.41
+     - 0.15
+     - 0.15
+   * - ff_hot
+     - 0.65
+     - 0.64
+     - 0.12
+     - 0.12
+
+Still open: the output ripple at ss_cold rose from 0.34 mV to 0.87 mV, inside
+its 1 mV limit. The first conversion after wake-up, whose next-stage
+capacitors start empty, still rings when the kick lands, and in the other
+conversions the inner stages can carry the return across the dead zone to its
+lower edge, where the output pair creeps in the last 2 ns. No timing of the
+kick was found that keeps the ripple under 0.5 mV at ss_cold and the residue
+error under 1.5 mV. The attempts are listed in the note Late output kick
+timing at the slow corners.
