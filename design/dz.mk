@@ -1,14 +1,14 @@
 # =============================================================================
-# dz.mk    Late output kick, runs at every corner
+# dz.mk    Dead-zone runs at every corner
 # =============================================================================
 
 DZ_OUT     ?= build/design/dz
 DZ_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 
-.PHONY: dz-matrix dz-mismatch dz-probe
+.PHONY: dz-matrix dz-mismatch
 
 # -----------------------------------------------------------------------------
-# Benches that the kick can move, every corner
+# Benches the core can move, every corner
 # -----------------------------------------------------------------------------
 dz-matrix: all
 	mkdir -p $(DZ_OUT)
@@ -26,10 +26,3 @@ dz-mismatch: all
 	-signoff sim signoff/kedring.toml stage --corner tt,ss_cold --samples 10 --seed 7 \
 		--at fclk=40e6 -j 2 --out $(DZ_OUT)/mismatch > $(DZ_OUT)/mismatch.log 2>&1
 	@cat $(DZ_OUT)/mismatch/spec/table.md
-
-# -----------------------------------------------------------------------------
-# Inner nodes and the kick edge at one corner (CORNER=ss_cold)
-# -----------------------------------------------------------------------------
-dz-probe: all
-	signoff sim design/dz.toml dz_probe --corner $(CORNER) --samples 0 \
-		--at fclk=40e6 --out $(DZ_OUT)/probe_$(CORNER) -j 1

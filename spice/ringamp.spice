@@ -115,26 +115,6 @@ XCWHM  HM       VSS      cparasitic   c=2f
 XCWAM  A1M      VSS      cparasitic   c=1f
 
 * -----------------------------------------------------------------------------
-* Late output kick
-* -----------------------------------------------------------------------------
-* At the slow corners the output pair is off over a wide band, and each half
-* stops wherever its last ring enters it. Once the loop has stopped, both
-* outputs are stepped up, so every half returns from above and ends at the
-* upper edge of its own dead zone. The step must land after the last ring at
-* ss_cold and settle before the last 2 ns of amplify, which leaves a few
-* tenths of a nanosecond. The first inverter trips near mid-rail, so the delay
-* falls slightly with temperature, as the settling time does.
-XRK    PA       DLY      VSS      rppd         w=0.5u  l=96u             $ 50 kOhm
-XCK    DLY      VSS      cap_cmim     w=10.2u l=10.2u                    $ 156 fF, 6.7 ns at ss_cold
-XMKR   DLY      PAB      VSS      VSS      sg13_lv_nmos w=0.3u  l=0.13u  $ fast restore in reset
-XMK1P  LATEA    DLY      VDD      VDD      sg13_lv_pmos w=0.3u  l=0.5u   $ long, slow input edge
-XMK1N  LATEA    DLY      VSS      VSS      sg13_lv_nmos w=0.3u  l=0.5u
-XMK2P  LATE     LATEA    VDD      VDD      sg13_lv_pmos w=0.3u  l=0.13u
-XMK2N  LATE     LATEA    VSS      VSS      sg13_lv_nmos w=0.15u l=0.13u
-XCKP   LATE     OUTP     cap_cmim     w=1.2u  l=1.2u                     $ 2.2 fF, about 6 mV on each output
-XCKM   LATE     OUTM     cap_cmim     w=1.2u  l=1.2u
-
-* -----------------------------------------------------------------------------
 * Output short in reset
 * -----------------------------------------------------------------------------
 XMSHN  OUTP     PAB      OUTM     VSS      sg13_lv_nmos w=2u    l=0.13u

@@ -11,7 +11,8 @@ conversion at the wrong edge. A kick that lands late is still settling in the
 ripple window.
 
 Every attempt below was run in the stage bench at 40 MS/s with the core's
-inner nodes and the kick saved (dz_probe in design/dz.toml, schematic). The
+inner nodes and the kick saved (core_probe in design/core.toml with the kick
+node added, schematic). The
 baseline without the kick is 2.44 mV of residue error and 0.34 mV of output
 ripple at ss_cold, and 1.26 mV and 0.32 mV at ss_hot. The results are listed
 in the following table.
@@ -83,7 +84,7 @@ in the following table.
      - ss_cold, ss_hot
      - 1.83, 0.39
      - 1.04, 0.33
-   * - the same with 156 fF (6.7 ns), the circuit now
+   * - the same with 156 fF (6.7 ns), the best found
      - ss_cold
      - 0.64
      - 0.87
@@ -97,3 +98,8 @@ the loop at ss_hot wants its kick earlier, so the delay node now rises and the
 first inverter trips near mid-rail. A first inverter that trips near the NMOS
 threshold shortened the delay at ss_hot by 13%, which put the kick into the
 last ring of one conversion there.
+
+The best timing (156 fF) was then run in ten mismatch samples at ss_cold
+(seed 7). The output ripple of the first seven samples was 1.28 mV to 2.76 mV,
+against 0.09 mV to 0.53 mV without the kick, so the kick was removed from the
+ringamp.

@@ -49,11 +49,11 @@ bench with the tail (schematic):
    wider gate drops about 20 mV less at ss_cold, and that alone made the loop
    ring: 1.55 mV of ripple, and 11.4 mV in one mismatch sample.
 
-Fix: a late output kick
------------------------
+Late output kick, tried and removed
+-----------------------------------
 
-The dead zone stays as drawn, and each conversion is made to end at the same
-edge of it. Each half of the ringamp is its own loop through its feedback
+A third attempt left the dead zone as drawn and made each conversion end at
+the same edge of it. Each half of the ringamp is its own loop through its feedback
 capacitor, so the error of a half is set by the edge at which it stops. A
 delayed copy of PA, made in the ringamp from an rppd and cap_cmim delay and
 two inverters, steps both outputs up by about 6 mV through 2.2 fF each once
@@ -62,16 +62,16 @@ upper edge of its own dead zone, so the difference of the two edges becomes
 part of the common offset. At tt and the fast corners the output pair is
 weakly on, and the kick is settled as an ordinary small step.
 
-The kick lands 6.7 ns after PA rises at ss_cold, 6.1 ns at ss_hot and earlier
-at the other corners. It must come after the last ring at ss_cold, which ends
+The kick lands 6.7 ns after PA rises at ss_cold and about 6% earlier at
+ss_hot. It must come after the last ring at ss_cold, which ends
 near 7 ns on the first conversion after wake-up, and it must settle before the
 last 2 ns of amplify, which begin about 8.2 ns after PA. The delay node rises
 through 50 kOhm into 156 fF and is discharged in reset by an NMOS on PAB, so
 that every conversion starts from the same level. Its first inverter trips
-near mid-rail, which shortens the delay by about 6% from ss_cold to ss_hot.
+near mid-rail.
 
-The stage bench at 40 MS/s gives the figures in the following table
-(schematic, ``make dz-matrix``).
+The stage bench at 40 MS/s gave the figures in the following table
+(schematic, ``make dz-matrix`` on the ringamp with the kick).
 
 .. list-table::
    :header-rows: 1
@@ -107,11 +107,21 @@ The stage bench at 40 MS/s gives the figures in the following table
      - 0.12
      - 0.12
 
-Still open: the output ripple at ss_cold rose from 0.34 mV to 0.87 mV, inside
-its 1 mV limit. The first conversion after wake-up, whose next-stage
-capacitors start empty, still rings when the kick lands, and in the other
-conversions the inner stages can carry the return across the dead zone to its
-lower edge, where the output pair creeps in the last 2 ns. No timing of the
-kick was found that keeps the ripple under 0.5 mV at ss_cold and the residue
-error under 1.5 mV. The attempts are listed in the note Late output kick
-timing at the slow corners.
+Every other locked row was met at every corner with the kick. The output
+ripple at ss_cold rose from 0.34 mV to 0.87 mV, and mismatch broke it: the
+first seven of ten mismatch samples at ss_cold (seed 7) gave 1.28 mV to
+2.76 mV of output ripple against the 1 mV limit, with 0.66 mV to 1.13 mV of
+residue error. At tt the first six samples gave 0.44 mV to 0.88 mV of residue
+error and 0.36 mV to 0.74 mV of ripple. The remaining samples were not run. The first conversion after wake-up, whose
+next-stage capacitors start empty, still rings when the kick lands, and in
+the other conversions the inner stages can carry the return across the dead
+zone to its lower edge, where the output pair creeps in the last 2 ns. No
+timing of the kick was found that keeps the ripple under 0.5 mV at ss_cold,
+and the offsets of the mismatch samples move the dead-zone edges against a
+timing window of a few tenths of a nanosecond. The kick was removed. The
+attempts are listed in the note Late output kick timing at the slow corners.
+
+Still open: the dead zone costs 2.44 mV of residue error at ss_cold (1.26 mV
+at ss_hot), inside the 4 mV limit, and the stretch limit of 1.5 mV is missed
+at ss_cold. Three recorded attempts (longer gate devices, wider gate devices,
+the late output kick) did not close it without breaking the output ripple.
