@@ -21,7 +21,7 @@ save v(xdut.xcore.xring.tail) v(xdut.xcore.biasn) v(xdut.xcore.biasp) v(xdut.xco
 * stage 2 and dead-zone gate
 save v(xdut.xcore.xring.bpp) v(xdut.xcore.xring.bnp) v(xdut.xcore.xring.bpm) v(xdut.xcore.xring.bnm) v(xdut.xcore.xring.h2p) v(xdut.xcore.xring.h2m) v(xdut.xcore.dzn) v(xdut.xcore.dzp)
 * summing nodes, PA and supply
-save v(xdut.sump) v(xdut.summ) v(xdut.pa) v(vdd) v(xdut.xcore.xring.late)
+save v(xdut.sump) v(xdut.summ) v(xdut.pa) v(vdd)
 save i(vvdd)
 * The powered-down stage has no operating point that ngspice finds at ss_cold,
 * so every node starts at 0 V as the supplies come up, EN still low.
@@ -70,7 +70,7 @@ meas tran idd_avg avg i(vvdd) from=$&power_start to=$&power_stop
 let power_uw = -idd_avg * p_vdd * 1e6
 print power_uw
 * waveforms for inspection, not measured
-write probe.raw v(outp) v(outm) v(sample_next) v(dh) v(dl) v(valid) v(xdut.xcore.xring.tail) v(xdut.xcore.biasn) v(xdut.xcore.biasp) v(xdut.xcore.xring.a1p) v(xdut.xcore.xring.a1m) v(xdut.xcore.gp) v(xdut.xcore.gm) v(xdut.xcore.xring.hp) v(xdut.xcore.xring.hm) v(xdut.xcore.xring.bpp) v(xdut.xcore.xring.bnp) v(xdut.xcore.xring.bpm) v(xdut.xcore.xring.bnm) v(xdut.xcore.xring.h2p) v(xdut.xcore.xring.h2m) v(xdut.sump) v(xdut.summ) v(xdut.xcore.dzn) v(xdut.xcore.dzp) v(xdut.pa) v(vdd) v(xdut.xcore.xring.late)
+write probe.raw v(outp) v(outm) v(sample_next) v(dh) v(dl) v(valid) v(xdut.xcore.xring.tail) v(xdut.xcore.biasn) v(xdut.xcore.biasp) v(xdut.xcore.xring.a1p) v(xdut.xcore.xring.a1m) v(xdut.xcore.gp) v(xdut.xcore.gm) v(xdut.xcore.xring.hp) v(xdut.xcore.xring.hm) v(xdut.xcore.xring.bpp) v(xdut.xcore.xring.bnp) v(xdut.xcore.xring.bpm) v(xdut.xcore.xring.bnm) v(xdut.xcore.xring.h2p) v(xdut.xcore.xring.h2m) v(xdut.sump) v(xdut.summ) v(xdut.xcore.dzn) v(xdut.xcore.dzp) v(xdut.pa) v(vdd)
 .endc
 
 .end
