@@ -56,18 +56,18 @@ A third attempt left the dead zone as drawn and made each conversion end at
 the same edge of it. Each half of the ringamp is its own loop through its feedback
 capacitor, so the error of a half is set by the edge at which it stops. A
 delayed copy of PA, made in the ringamp from an rppd and cap_cmim delay and
-two inverters, steps both outputs up by about 6 mV through 2.2 fF each once
-the loop has stopped. Each half then returns from above and stops at the
+two inverters, stepped both outputs up by about 6 mV through 2.2 fF each once
+the loop had stopped. Each half then returned from above and stopped at the
 upper edge of its own dead zone, so the difference of the two edges becomes
 part of the common offset. At tt and the fast corners the output pair is
 weakly on, and the kick is settled as an ordinary small step.
 
-The kick lands 6.7 ns after PA rises at ss_cold and about 6% earlier at
+The kick landed 6.7 ns after PA rose at ss_cold and about 6% earlier at
 ss_hot. It must come after the last ring at ss_cold, which ends
 near 7 ns on the first conversion after wake-up, and it must settle before the
 last 2 ns of amplify, which begin about 8.2 ns after PA. The delay node rises
-through 50 kOhm into 156 fF and is discharged in reset by an NMOS on PAB, so
-that every conversion starts from the same level. Its first inverter trips
+through 50 kOhm into 156 fF and was discharged in reset by an NMOS on PAB, so
+that every conversion started from the same level. Its first inverter tripped
 near mid-rail.
 
 The stage bench at 40 MS/s gave the figures in the following table
