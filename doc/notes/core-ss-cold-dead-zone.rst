@@ -65,7 +65,7 @@ weakly on, and the kick is settled as an ordinary small step.
 The kick landed 6.7 ns after PA rose at ss_cold and about 6% earlier at
 ss_hot. It must come after the last ring at ss_cold, which ends
 near 7 ns on the first conversion after wake-up, and it must settle before the
-last 2 ns of amplify, which begin about 8.2 ns after PA. The delay node rises
+last 2 ns of amplify, which begin about 8.2 ns after PA. The delay node rose
 through 50 kOhm into 156 fF and was discharged in reset by an NMOS on PAB, so
 that every conversion started from the same level. Its first inverter tripped
 near mid-rail.
