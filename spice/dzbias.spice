@@ -2,7 +2,7 @@
 * dzbias.spice    Dead-zone gate and stage bias generator
 * =============================================================================
 
-.subckt dzbias BIASN DZN DZP BIAS_EN PRE VDD VSS
+.subckt dzbias BIASN BIASP HB DZN DZP BIAS_EN PRE VDD VSS
 
 * -----------------------------------------------------------------------------
 * Local enable complements
@@ -19,13 +19,24 @@ XMB    BIASP    BIASP    VDD      VDD      sg13_lv_pmos w=1u    l=0.18u  $ 12 uA
 XRB    BIASP    NB       VSS      rppd         w=0.5u  l=96u             $ 50 kOhm
 XMENB  NB       BIAS_EN  VSS      VSS      sg13_lv_nmos w=1u    l=0.13u
 XMOFB  BIASP    BIAS_EN  VDD      VDD      sg13_lv_pmos w=0.3u  l=0.13u  $ mirrors off in power-down
-XCB    BIASP    VDD      cap_cmim     w=11.5u l=11.5u                    $ 0.2 pF
+XCB    BIASP    VDD      cap_cmim     w=11.5u l=11.5u                    $ 0.2 pF, also holds the stage-1 tail gate
 
-* BIASN feeds the stage-1 bias diodes in the ringamp. It drives gates only, so
-* the auto-zero switches never share charge with the reference.
+* BIASN feeds the stage-2 bias diodes in the ringamp. It drives gates only, so
+* the hold switches never share charge with the reference.
 XMFB   BIASN    BIASP    VDD      VDD      sg13_lv_pmos w=0.5u  l=0.18u  $ 6 uA at tt
 XMBN   BIASN    BIASN    VSS      VSS      sg13_lv_nmos w=1u    l=0.5u
 XMOFBN BIASN    BIAS_ENB VSS      VSS      sg13_lv_nmos w=0.3u  l=0.13u
+
+* -----------------------------------------------------------------------------
+* Stage-1 PMOS gate level in reset
+* -----------------------------------------------------------------------------
+* The stage-1 PMOS gates are held at 0.23 VDD in reset, which leaves the tail
+* and the stage-1 PMOS both saturated at ss_cold. A diode on the tail node
+* cannot set this level, because its current would fight the tail's.
+XMENH  HT       BIAS_ENB VDD      VDD      sg13_lv_pmos w=1u    l=0.13u
+XRH1   HT       HB       VSS      rppd         w=0.5u  l=192u            $ 100 kOhm
+XRH2   HB       VSS      VSS      rppd         w=0.5u  l=58u             $ 30 kOhm, 8 uA at ss_cold
+XCH    HB       VSS      cap_cmim     w=11.5u l=11.5u                    $ 0.2 pF, 5 ns
 
 * -----------------------------------------------------------------------------
 * NMOS dead-zone gate

@@ -2,8 +2,8 @@
 * ringamp.spice    Self-biased ringamp, two halves
 * =============================================================================
 
-.subckt ringamp SUMP SUMM OUTP OUTM GP GM BIASN DZN DZP PS PSB PA PAB RING_EN
-+ VDD VSS
+.subckt ringamp SUMP SUMM OUTP OUTM GP GM BIASN BIASP HB DZN DZP PS PSB PA
++ PAB RING_EN VDD VSS
 
 * -----------------------------------------------------------------------------
 * Local enable complement
@@ -12,37 +12,35 @@ XMI1   RING_ENB RING_EN  VDD      VDD      sg13_lv_pmos w=0.3u  l=0.13u
 XMI2   RING_ENB RING_EN  VSS      VSS      sg13_lv_nmos w=0.15u l=0.13u
 
 * -----------------------------------------------------------------------------
-* Stage-1 supply filter
+* Stage-1 tail
 * -----------------------------------------------------------------------------
-* Stage 1 and its bias diodes in both halves run from VDDF. A stage-1 PMOS gate
-* floats on its auto-zero capacitor during amplify, so a VDD edge there moves
-* the stage-1 current, and with it the trip point, by about half the edge; the
-* filter turns a 40 mV, 1 ns edge into a 3.6 ns ramp. The filter's drop still
-* settles during amplify, and the slow drift of the trip points that follows
-* ends each conversion at the same edge of the dead zone at the slow corners.
-* At 490 ohm that drift cost 0.95 mV of output ripple at ss_cold.
-XRF    VDD      VDDF     VSS      rppd     w=2u    l=2.5u                $ 360 ohm: 35 mV drop at ss_cold, 2 um for 250 uA at ff_hot
-XCF    VDDF     VSS      cap_cmim w=40.8u  l=40.8u m=4                   $ 10 pF
+* Stage 1 of both halves runs from TAIL, fed by a current source whose gate is
+* referred to VDD. A stage-1 PMOS gate floats on its auto-zero capacitor during
+* amplify, so on a plain supply a VDD edge would move the stage-1 current and
+* trip point. The tail holds the current instead, and TAIL settles within a
+* fraction of a nanosecond, where the 490 ohm, 10 pF filter it replaces kept
+* drifting to the end of amplify. The tail mirrors BIASP, the first node of the
+* bias chain, so that it carries current during the first tracking phase.
+XMT    TAIL     BIASP    VDD      VDD      sg13_lv_pmos w=12u   l=0.18u  $ 12 x the reference diode, 144 uA at tt
+XCWT   TAIL     VSS      cparasitic   c=3f
 
 * -----------------------------------------------------------------------------
 * Half P
 * -----------------------------------------------------------------------------
-* bias diodes of stages 1 and 2
-XMDLP  HBP      HBP      VDDF     VDD      sg13_lv_pmos w=1.3u  l=0.18u  $ one sixth of the stage-1 PMOS
-XMSLP  HBP      BIASN    VSS      VSS      sg13_lv_nmos w=2u    l=0.5u   $ twice the BIASN diode
-XMDL2P HB2P     HB2P     VDD      VDD      sg13_lv_pmos w=1.3u  l=0.18u  $ stage-2 bias diode on VDD, where M2P has its source
-XMSL2P HB2P     BIASN    VSS      VSS      sg13_lv_nmos w=2u    l=0.5u   $ same current as the stage-1 diode
+* stage-2 bias diode
+XMDL2P HB2P     HB2P     VDD      VDD      sg13_lv_pmos w=1.3u  l=0.18u  $ on VDD, where M2P has its source
+XMSL2P HB2P     BIASN    VSS      VSS      sg13_lv_nmos w=2u    l=0.5u   $ twice the BIASN diode
 
 * stage 1 and auto-zero
 XCAZNP GP       SUMP     cap_cmim     w=10u   l=10u                      $ 150 fF
 XCAZPP HP       SUMP     cap_cmim     w=10u   l=10u                      $ 150 fF, PMOS gate gets the signal too
-XMEN1P S1P      RING_ENB VDDF     VDD      sg13_lv_pmos w=8u    l=0.13u  $ wide, no headroom lost
+XMEN1P S1P      RING_ENB TAIL     VDD      sg13_lv_pmos w=8u    l=0.13u  $ wide, no headroom lost
 XM1PP  A1P      HP       S1P      VDD      sg13_lv_pmos w=8u    l=0.18u
 XM1NP  A1P      GP       VSS      VSS      sg13_lv_nmos w=4u    l=0.18u  $ same current density as M2N
 XMAZNP GP       PS       A1P      VSS      sg13_lv_nmos w=2u    l=0.13u  $ mid-rail switch, ss_cold
 XMAZPP GP       PSB      A1P      VDD      sg13_lv_pmos w=2u    l=0.13u
-XMHNP  HP       PS       HBP      VSS      sg13_lv_nmos w=1u    l=0.13u
-XMHPP  HP       PSB      HBP      VDD      sg13_lv_pmos w=1u    l=0.13u
+XMHNP  HP       PS       HB       VSS      sg13_lv_nmos w=1u    l=0.13u  $ gate level from dzbias, not from TAIL
+XMHPP  HP       PSB      HB       VDD      sg13_lv_pmos w=1u    l=0.13u
 
 * stage 2, split by the dead-zone gate
 XC2P   H2P      A1P      cap_cmim     w=3.6u  l=3.6u                     $ 19 fF
@@ -74,22 +72,20 @@ XCWAP  A1P      VSS      cparasitic   c=1f
 * -----------------------------------------------------------------------------
 * Half M
 * -----------------------------------------------------------------------------
-* bias diodes of stages 1 and 2
-XMDLM  HBM      HBM      VDDF     VDD      sg13_lv_pmos w=1.3u  l=0.18u
-XMSLM  HBM      BIASN    VSS      VSS      sg13_lv_nmos w=2u    l=0.5u
+* stage-2 bias diode
 XMDL2M HB2M     HB2M     VDD      VDD      sg13_lv_pmos w=1.3u  l=0.18u
 XMSL2M HB2M     BIASN    VSS      VSS      sg13_lv_nmos w=2u    l=0.5u
 
 * stage 1 and auto-zero
 XCAZNM GM       SUMM     cap_cmim     w=10u   l=10u
 XCAZPM HM       SUMM     cap_cmim     w=10u   l=10u
-XMEN1M S1M      RING_ENB VDDF     VDD      sg13_lv_pmos w=8u    l=0.13u
+XMEN1M S1M      RING_ENB TAIL     VDD      sg13_lv_pmos w=8u    l=0.13u
 XM1PM  A1M      HM       S1M      VDD      sg13_lv_pmos w=8u    l=0.18u
 XM1NM  A1M      GM       VSS      VSS      sg13_lv_nmos w=4u    l=0.18u
 XMAZNM GM       PS       A1M      VSS      sg13_lv_nmos w=2u    l=0.13u
 XMAZPM GM       PSB      A1M      VDD      sg13_lv_pmos w=2u    l=0.13u
-XMHNM  HM       PS       HBM      VSS      sg13_lv_nmos w=1u    l=0.13u
-XMHPM  HM       PSB      HBM      VDD      sg13_lv_pmos w=1u    l=0.13u
+XMHNM  HM       PS       HB       VSS      sg13_lv_nmos w=1u    l=0.13u
+XMHPM  HM       PSB      HB       VDD      sg13_lv_pmos w=1u    l=0.13u
 
 * stage 2, split by the dead-zone gate
 XC2M   H2M      A1M      cap_cmim     w=3.6u  l=3.6u
@@ -127,7 +123,7 @@ XMSHP  OUTP     PA       OUTM     VDD      sg13_lv_pmos w=2u    l=0.13u
 * -----------------------------------------------------------------------------
 * Common-mode trim
 * -----------------------------------------------------------------------------
-* The MDAC's switches leave the output common mode 6 mV (tt) to 19 mV
+* The MDAC's switches leave the output common mode 10 mV (tt) to 24 mV
 * (ss_cold) above VCM. PA steps a little charge off both summing nodes at the
 * start of amplify, which moves the output common mode down by about 10 mV,
 * scaled with VDD as the switch charge is.
