@@ -2,13 +2,13 @@
 # core.mk    Design runs of the ringamp core
 # =============================================================================
 # Runs too long for CI, each into its own folder under CORE_RUNS. Every result
-# is recorded in design/core_runs.rst with the command that made it.
+# is recorded in doc/runs/core.rst with the command that made it.
 
 CORE_RUNS    ?= build/core_runs
 CORE_CORNERS ?= tt,ss_cold,ss_hot,ff_cold,ff_hot
 CORE_JOBS    ?= 2
 
-.PHONY: core_incm core_mismatch_ss_cold core_probe core_loop_ss_cold
+.PHONY: core_incm core_incm_range core_mismatch_ss_cold core_probe core_loop_ss_cold
 
 # -----------------------------------------------------------------------------
 # Input common mode 50 mV below and above VCM, every corner
@@ -21,6 +21,11 @@ core_incm: all
 # -----------------------------------------------------------------------------
 # Ten mismatch samples at ss_cold, fixed seed
 # -----------------------------------------------------------------------------
+# input common mode 15 mV either side of VCM, the range given in the pins table
+core_incm_range: all
+	signoff sim signoff/kedring.toml stage --corner $(CORE_CORNERS) --samples 0 \
+		--at fclk=40e6 --at incm=-0.015,0.015 --out $(CORE_RUNS)/incm_range -j $(CORE_JOBS)
+
 core_mismatch_ss_cold: all
 	signoff sim signoff/kedring.toml stage --corner ss_cold --samples 10 --seed 7 \
 		--at fclk=40e6 --out $(CORE_RUNS)/mismatch_ss_cold -j $(CORE_JOBS)

@@ -58,3 +58,15 @@ decision-amplify: $(foreach corner,$(DECISION_NEAR),$(DECISION_OUT)/amplify_$(co
 
 $(DECISION_OUT)/amplify_%/amplify.csv: $(DECISION_OUT)/near_%/near.csv
 	$(DECISION_SWEEP) amplify --corner $* --near $(<D) --out $(@D)
+
+# -----------------------------------------------------------------------------
+# Sub-ADC alone against the input common mode
+# -----------------------------------------------------------------------------
+# The sub-ADC testbench's own threshold search, input common mode 50 mV below
+# and above VCM, every corner
+
+.PHONY: decision-subadc-common-mode
+
+decision-subadc-common-mode: all
+	signoff sim signoff/kedring.toml subadc --corner tt,ss_cold,ss_hot,ff_cold,ff_hot \
+		--samples 0 --at incm=-0.05,0,0.05 --out $(DECISION_OUT)/subadc_common_mode -j 2
