@@ -162,3 +162,160 @@ row whose run is not built yet says so.
        within 0.75 ns of every instant, not exactly at each named instant for
        each input.
      - residue_error_supply_ripple (benches/ripple.sp)
+
+2. Review of the working stage
+==============================
+
+The stage was reviewed again once it worked on the schematic at every
+corner, by reading the netlists and waveforms and by running cases outside
+the nine locked inputs: inputs near a threshold, an input common mode away
+from VCM, the ends of the input range, unequal supplies and crossed corners.
+Each fault below was shown by a run before it was mended. Every figure is
+from the schematic. The last column names the design run that shows the
+failing case and the fix, and doc/runs holds the results of each with the
+command that made it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 17
+     - Sub-ADC decisions arrive after amplify has started. At ss_cold an
+       input of +0.1394 V is decided 0.29 ns after PA rises, the sub-DAC
+       moves a Cs half in the middle of amplify, and the output ripple is
+       1.48 mV. PA was a fixed RC delay that never waited for a decision.
+     - serious
+     - The comparators sample the input on their own capacitors and compare
+       held charge. PA waits for both decisions (READYB), with a fallback
+       (LATEB) that starts amplify without them at ss_cold 3.7 ns after
+       CLK. Latches closed by HOLD before PA keep the sub-DAC decisions
+       still until LATCH falls. No near-threshold decision moves during
+       amplify at ss_cold or ss_hot, and the ripple of those conversions is
+       at most 0.81 mV at ss_cold and 0.38 mV at ss_hot, apart from the
+       first conversion after power-up (row 27).
+     - ``make decision`` (near-threshold and amplify runs), doc/runs/decision.rst
+   * - 18
+     - Output ripple at ss_cold has no room for mismatch: 0.86 mV nominal,
+       1.01 mV to 1.24 mV over three mismatch samples (limit 1 mV). The
+       stage-1 supply filter's drop settles during amplify, and the trip
+       points drift with it.
+     - serious
+     - Stage 1 runs from a tail current source referred to VDD, which
+       holds its current without a drifting drop: 0.47 mV of output ripple at ss_cold and at most
+       0.47 mV at every corner, 0.17 mV to 0.95 mV over ten mismatch samples
+       at ss_cold, and 2.34 mV of supply-ripple error at worst. The drift had
+       ended every conversion at one edge of the dead zone, so the residue
+       error at ss_cold rose to 1.94 mV, over the 1.5 mV stretch limit, which
+       stays missed on the pending list. Narrower dead-zone gates and a late
+       output kick broke the ripple, and a 360 ohm filter met the stretch
+       row but left 1.75 mV of ripple for inputs near a threshold (notes Dead
+       zone too wide at the slow corners and Stage-1 supply filter made the
+       output creep).
+     - output_ripple row; ``make core_mismatch_ss_cold``, doc/runs/core.rst
+   * - 19
+     - The CMFB does not set the output common mode. With the input common
+       mode 50 mV below VCM the output common mode is 0.51 V and both
+       comparators call the +-0.175 V inputs zero; 50 mV above, it is
+       0.70 V.
+     - serious
+     - The comparator thresholds are now a capacitor ratio, and with the
+       input common mode 50 mV either side of VCM they moved by at most
+       0.8 mV at any corner (sub-ADC testbench). The output common mode
+       still follows twice the input common mode: six ways of giving the
+       CMFB authority each broke the output ripple at ss_cold or failed
+       conversions (note CMFB does not set the output common mode). A 2 fF
+       common-mode trim from PA onto each summing node takes the switch
+       charge out, and the input common-mode range is stated as VCM +-
+       15 mV: at the nominal input common mode the output common mode is within
+       16 mV of VCM at every corner, and within 45 mV at VCM +- 15 mV.
+     - ``make core_incm_range``, doc/runs/core.rst; ``make
+       decision-subadc-common-mode``, doc/runs/decision.rst
+   * - 20
+     - Residue error at the ends of the input range: at ss_cold 1.17 mV at a
+       -0.5 V residue, from the output PMOS's headroom at 1.08 V.
+     - lesser
+     - A wider output pair met the end but broke the output ripple (three
+       attempts, note Residue error at the edge of the range, ss_cold).
+       With the tail and the trim the ends give at most 0.73 mV at tt and
+       the fast corners, 1.31 mV at ss_hot and 2.25 mV at ss_cold, where
+       the dead zone of row 18 adds to the headroom. The 1 mV aim is
+       missed at the slow corners.
+     - ``make range-corners``, doc/runs/range.rst
+   * - 21
+     - CLK swings to VDD but clocked VDDD cells. At ff_hot with VDD at
+       1.08 V, VDDD at 1.32 V and the clock stopped high, the power-down
+       current was 2.77 uA against the 3 uA limit.
+     - lesser
+     - CLK reaches the controller through a level shifter on VDDD. VDD and
+       VDDD may each be anywhere in 1.08 V to 1.32 V: 0.97 uA to 1.14 uA at ff_hot with the supplies crossed and the
+       clock stopped in either phase.
+     - ``make supply-crossing``, doc/runs/range.rst
+   * - 22
+     - The comparator's threshold in the stage was 14 mV off at ss_cold,
+       against 0.6 mV alone: the input switches' turn-off dip reached the
+       comparators while they integrated.
+     - lesser
+     - The comparators weigh held charge and are enabled two gates after
+       their plates reach the references. The in-stage thresholds are within
+       4.8 mV of +-125 mV at every corner (ff_hot, +120.2 mV).
+     - ``make decision-thresholds``, doc/runs/decision.rst
+   * - 23
+     - The failure note on the dead zone at ss_cold said that no fix was
+       found while the stage met its rows there.
+     - lesser
+     - The note now says that the supply filter's drift, not a fix of the
+       dead zone, ends each conversion at one edge, and what is still open.
+     - note Dead zone too wide at the slow corners
+   * - 24
+     - The stage and supply-ripple testbenches repeated about 60 lines of
+       clock, reset and input stimulus.
+     - lesser
+     - One include, benches/conversions.inc, holds the stimulus of both.
+     - stage and residue_error_supply_ripple rows
+   * - 25
+     - At ff, -40 C with wcs passives the comparator kickback, timed by the
+       phase generator's XR4, was stored by the ringamp's auto-zero: 2.12 mV
+       of residue error.
+     - lesser
+     - The comparators start after PS has fallen and compare charge on their
+       own plates: 0.32 mV at that crossing on the stage as it now stands.
+     - ``make crossed``, doc/runs/crossed.rst
+   * - 26
+     - At ss, -40 C with bcs passives the amplify fallback overtook decisions
+       50 mV from a threshold, and the sub-ADC testbench failed two
+       decisions.
+     - serious
+     - The fallback delay is 7.5 kOhm into 100 fF, so amplify waits for the
+       decisions at that crossing.
+     - ``make crossed`` (sub-ADC at x_ss_cold_rcbcs), doc/runs/crossed.rst
+   * - 27
+     - The first amplify after power-up rings: 3.38 mV of output ripple at
+       ss_cold for an input near the low threshold, 1.01 mV for +0.175 V.
+       The stage testbench starts with +0.075 V and does not see it.
+     - serious
+     - Not fixed, and not traced beyond the sub-ADC and phase generator,
+       which behave as in later conversions: 4.35 mV at ss_cold and 1.16 mV at ss_hot in the near-threshold runs,
+       and 0.67 mV at x_ss_hot_1v32 in the stage testbench.
+     - ``make decision-near``, note Ringing of the first amplify after
+       power-up
+   * - 28
+     - The core testbench limit-cycles at ff, -40 C with wcs passives
+       (56.8 mV) and rings at ss, 85 C, 1.32 V (2.57 mV), where the bias
+       reference resistor XRB sets the stage-2 current.
+     - lesser
+     - Not fixed. The whole stage settles at those crossings: 0.38 mV and 0.67 mV of output ripple at x_ff_cold_rcwcs and
+       x_ss_hot_1v32.
+     - ``make crossed``, doc/runs/crossed.rst
+   * - 29
+     - After the sub-ADC's switched-capacitor front end and decision latches
+       a stage run takes 184 to 197 CPU s, over the 2 CPU minute budget,
+       and the continuous integration 1911 s on 8 cores.
+     - lesser
+     - Not fixed yet (note Stage run over its CPU budget), and listed on
+       signoff/pending.
+     - CI run time printed by .ci/run; stage run time in the README

@@ -121,7 +121,18 @@ and the offsets of the mismatch samples move the dead-zone edges against a
 timing window of a few tenths of a nanosecond. The kick was removed. The
 attempts are listed in the note Late output kick timing at the slow corners.
 
-Still open: the dead zone costs 2.44 mV of residue error at ss_cold (1.26 mV
-at ss_hot), inside the 4 mV limit, and the stretch limit of 1.5 mV is missed
-at ss_cold. Three recorded attempts (longer gate devices, wider gate devices,
-the late output kick) did not close it without breaking the output ripple.
+With the tail, the dead zone cost 2.44 mV of residue error at ss_cold
+(1.26 mV at ss_hot), and the stretch limit of 1.5 mV was missed at ss_cold.
+Three recorded attempts (longer gate devices, wider gate devices, the late
+output kick) did not close it without breaking the output ripple, and a
+fourth, the tail with the common-mode trim that the stage now carries, gave
+1.94 mV at ss_cold (/work/runs/main/tail_s).
+
+The supply filter was tried again at 360 ohm with the trim, and its drift
+ended every conversion at one edge of the dead zone (1.01 mV at ss_cold), but
+it left 1.75 mV of output ripple for inputs near a threshold (note Stage-1
+supply filter made the output creep). The stage keeps the tail and the trim.
+Still open: the dead zone at 1.08 V and -40 C costs 1.94 mV of residue error
+at ss_cold, inside the 4 mV limit and over the 1.5 mV stretch limit. Only a
+faster ringamp at the slow corners, which would let a narrower dead zone
+stop, or a gate drive above VDD would narrow it.

@@ -28,3 +28,29 @@ the slow corners explains.
 The tail is mirrored from BIASP rather than from a diode on BIASN, because a
 tail biased through BIASN had no current during the first tracking phase at
 60 MS/s and the first residue at ss_cold was 128 mV off (7.6 mV with BIASP).
+
+With the tail the residue error at ss_cold rose to 2.44 mV against the
+1.5 mV stretch limit (note Dead zone too wide at the slow corners), so the
+filter was tried again, smaller, with the common-mode trim of the ringamp
+(2 fF from PA onto each summing node). Single stage runs at ss_cold
+(schematic, --at fclk=40e6) gave the figures below.
+
+============== ============ =============== ==========================
+Filter         Error (mV)   Ripple (mV)     Supply-ripple error (mV)
+============== ============ =============== ==========================
+490 ohm        0.97         0.95            2.76
+360 ohm        1.23         0.91            1.82
+245 ohm        1.51         0.51            2.55
+360 ohm, trim  1.01         0.67            not run
+============== ============ =============== ==========================
+
+The 360 ohm filter with the trim met every row of the stage testbench at
+every corner (at most 1.01 mV of error and 0.67 mV of ripple), but inputs
+within a millivolt of a threshold, whose decisions start amplify about
+0.45 ns later, left 1.75 mV to 1.83 mV of output ripple in every conversion
+at ss_cold (near-threshold run of the decision design runs). The filter's
+drift is still under way when amplify ends that early. The tail with the trim
+gives 0.69 mV to 0.80 mV in the same run, apart from the first conversion
+after power-up, so the stage keeps the tail. The runs are in
+/work/runs/main/filt, filt_2.5, filt_1.75, filt_s_2.5, final/decision and
+tail_s.

@@ -17,3 +17,16 @@ by itself in ngspice while four other simulations ran on the 8-core machine)
 took 72.6 CPU s at tt and 76.0 CPU s at ff_cold. A ``signoff sim`` of the
 stage bench at one corner also runs the 60 MS/s stretch row, so it takes about
 1.6 times that.
+
+Benchmark after the decision timing and the switched-capacitor sub-ADC
+(commit 0fc9d7e): the run.sp of the stage testbench from the sign-off run of
+the continuous integration, rerun by itself in ngspice while two to four
+other simulations ran, took 197 CPU s at tt and 184 CPU s at ss_cold, over
+the 2 CPU minute budget. The sub-ADC grew from 99 to 196 transistors (its
+own bootstrapped input switches, the reference switches of its capacitor
+units and the decision latches) and the phase generator from 76 to 98, and
+one step of the transient costs about 40 % more than before. The whole of
+the continuous integration took 1911 s on 8 cores. No reduction has been
+made yet. Sharing the MDAC's bootstrapped gates with the sub-ADC's input
+switches and merging the decision latches into the comparators' output
+latches are the first candidates.

@@ -31,3 +31,11 @@ would with +0.175 V first. Its cause was not found. The phase generator,
 sub-ADC and sub-DAC behave in the first amplify as in the later ones, so the
 core, whose bias and CMFB have just come up, is the first place to look. No
 fix was tried.
+
+On the stage with the common-mode trim of the ringamp (commit 4b5f34f) the
+first conversions of the near-threshold runs gave 4.35 mV and 4.12 mV of
+ripple at ss_cold and 1.16 mV and 0.51 mV at ss_hot, and the stage testbench
+at x_ss_hot_1v32 gave 0.67 mV in its first conversion against at most
+0.37 mV in the others (schematic, /work/runs/main/final2). The next-stage
+copy's capacitors start empty in the testbench, so the first amplify also
+charges them to the output common mode. The fault is open.

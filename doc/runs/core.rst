@@ -1,5 +1,5 @@
 .. ============================================================================
-.. core_runs.rst    Design runs of the ringamp core and their results
+.. core.rst    Design runs of the ringamp core and their results
 .. ============================================================================
 
 ==========================
@@ -13,9 +13,12 @@ Stage 1 of the ringamp runs from a tail current source mirrored from BIASP,
 the reference diode node referred to VDD, in place of the earlier supply
 filter of 490 ohm into 10 pF. The stage-1 PMOS gates are held in reset at
 0.23 VDD from a divider in dzbias. The CMFB refresh switches are 4 um wide,
-so the outputs reach VCM in reset at ss_cold. Every figure below comes from
-the schematic, with every analog block as transistors and the controller as
-kit gates. The circuit before the change is commit c4274ec.
+so the outputs reach VCM in reset at ss_cold. Sections 3 to 5 are of this
+circuit at commit 565f58d, and their before figures of commit c4274ec.
+Section 6 gives the figures of the stage as it now stands, with the decision
+timing of the sub-ADC and a common-mode trim of 2 fF from PA onto each
+summing node. Every figure on this page comes from the schematic, with every
+analog block as transistors and the controller as kit gates.
 
 2. Commands
 ===========
@@ -204,3 +207,82 @@ note CMFB does not set the output common mode).
      - 0.524
      - 0.703 to 0.704
      - 0.709 to 0.710
+
+6. Stage as it now stands
+=========================
+
+The stage with the tail, the decision timing of the sub-ADC and the
+common-mode trim (commit 4b5f34f) was run with the make targets below, into
+/work/runs/main/final2/core. The rows at every corner come from the
+sign-off run of the continuous integration on a clean clone, and the
+results table of the README gives them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Run
+     - Make target
+     - Folder
+   * - ten mismatch samples at ss_cold, seed 7
+     - ``make core_mismatch_ss_cold CORE_RUNS=/work/runs/main/final2/core``
+     - mismatch_ss_cold
+   * - input common mode at VCM -/+ 15 mV
+     - ``make core_incm_range CORE_RUNS=/work/runs/main/final2/core``
+     - incm_range
+   * - input common mode at VCM -/+ 20 mV, tt and ss_cold only
+     - the same target with incm = -0.02 and 0.02, stopped after two corners
+     - incm_range_0.02
+
+Ten mismatch samples at ss_cold gave a residue error of 1.40 mV to 2.60 mV
+and an output ripple of 0.17 mV to 0.95 mV, with no failed conversion. The
+nominal run at ss_cold gave 1.94 mV and 0.47 mV. The output ripple stays
+within its 1 mV limit in every sample, and the 0.5 mV aim is missed in four
+of ten. The residue error stays within 4 mV and misses the 1.5 mV stretch
+limit in eight of ten.
+
+With the input common mode moved by incm, the output common mode of the
+nine conversions falls in the ranges of the following table. The column at
+incm = 0 comes from single stage runs of the same circuit at each corner
+(/work/runs/main/tail_s) and from the nominal run of the mismatch set at
+ss_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - incm = -0.015 (V)
+     - incm = 0 (V)
+     - incm = +0.015 (V)
+     - Failures
+   * - tt
+     - 0.573
+     - 0.601
+     - 0.629
+     - 0
+   * - ss_cold
+     - 0.587 to 0.589
+     - 0.615 to 0.617
+     - 0.643 to 0.645
+     - 0
+   * - ss_hot
+     - 0.573 to 0.574
+     - 0.601 to 0.602
+     - 0.629 to 0.630
+     - 0
+   * - ff_cold
+     - 0.575 to 0.576
+     - 0.603
+     - 0.631
+     - 0
+   * - ff_hot
+     - 0.578
+     - 0.606
+     - 0.634
+     - 0
+
+The output common mode moves by 1.9 mV per mV of input common mode. With
+the input common mode 20 mV above VCM it left the 50 mV window at ss_cold
+(0.652 V to 0.654 V, nine failed conversions), and 20 mV either side of VCM
+at tt it stayed within 37 mV. The stage is therefore specified for an input
+common mode of VCM +- 15 mV.

@@ -353,3 +353,81 @@ limit-cycles at x_ff_cold_rcwcs (56.8 mV of ripple, 20.5 mV of error) and
 rings at x_ss_hot_1v32 (2.57 mV) and x_fs_cold_1v08 (2.14 mV). The whole
 stage settles at the same crossings, apart from its first conversion.
 These are findings on the core and were not changed here.
+
+5. Stage as it now stands
+=========================
+
+Sections 3 and 4 were run with the ringamp of commit 5effc69. The stage now
+carries a common-mode trim in the ringamp (2 fF from PA onto each summing
+node), so the benches that contain the ringamp were run again at every
+crossing on commit 4b5f34f, with ``make crossed
+CROSSED_OUT=/work/runs/main/final2/crossed CROSSED_BENCHES="core_loop
+stability"`` (the stage testbench at 40 MS/s, the core testbench and the
+stability testbench). The other block testbenches contain no part that
+changed since section 4. The figures are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Stage failures
+     - Stage error (mV)
+     - Stage ripple (mV)
+     - Power (uW)
+     - Core error, ripple (mV)
+     - Stability, differential and common mode (mV)
+   * - x_ss_cold_rcbcs
+     - 0
+     - 1.88
+     - 0.09
+     - 332
+     - 1.98, 0.42
+     - 0.001, 0.092
+   * - x_ff_cold_rcwcs
+     - 0
+     - 0.32
+     - 0.38
+     - 659
+     - 22.2, 52.7
+     - 0.001, 0.002
+   * - x_ff_hot_1v08
+     - 0
+     - 0.69
+     - 0.22
+     - 419
+     - 2.30, 0.27
+     - 0.001, 0.005
+   * - x_ss_hot_1v32
+     - 0
+     - 0.68
+     - 0.67
+     - 601
+     - 1.14, 2.12
+     - 0.003, 0.009
+   * - x_sf_cold_1v08
+     - 0
+     - 1.21
+     - 0.23
+     - 369
+     - 1.46, 0.84
+     - 0.088, 0.047
+   * - x_fs_cold_1v08
+     - 0
+     - 0.74
+     - 0.28
+     - 352
+     - 0.98, 1.65
+     - 0.021, 0.064
+
+No conversion of the stage failed and every row is met at every crossing,
+apart from the stretch row (1.5 mV), missed at x_ss_cold_rcbcs with
+1.88 mV, as at ss_cold (note Dead zone too wide at the slow corners). Two
+figures use more than half of their limit. The output ripple at
+x_ss_hot_1v32 (0.67 mV) is that of the first conversion after power-up,
+with at most 0.37 mV in the other eight (note Ringing of the first amplify
+after power-up). The residue error of 1.88 mV at x_ss_cold_rcbcs is under
+half of the 4 mV limit. The core testbench, with its stand-in switches and
+ideal phases, still limit-cycles at x_ff_cold_rcwcs and rings at
+x_ss_hot_1v32 and x_fs_cold_1v08, while the whole stage settles there. The
+stage-2 current at those crossings is set by the bias reference resistor
+XRB of dzbias, and the core was not changed for them.

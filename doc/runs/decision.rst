@@ -271,3 +271,90 @@ the thresholds at VCM. That is within the 12 mV left by the redundancy
 budget. The other nine sweeps of
 ``make decision-common-mode`` (incm +0.05 V at ss_cold, both at tt, ss_hot,
 ff_cold and ff_hot) were not run.
+
+6. Stage as it now stands
+=========================
+
+The runs of sections 3 to 5 were made with the ringamp of commit 5effc69.
+The stage now carries a common-mode trim in the ringamp (2 fF from PA onto
+each summing node), and the near-threshold and amplify runs were repeated
+on it (commit 4b5f34f) with the thresholds of section 4, by
+``design/decision_sweep.py near`` and ``amplify`` as design/decision.mk runs
+them, into /work/runs/main/final2/decision. At ss_hot the inputs
+straddled the thresholds. At ss_cold every input was decided on the far
+side of the threshold it was placed near, so the thresholds there lie up
+to about 1 mV inside those of section 4, and the inputs were within about
+2 mV of a threshold. The sub-ADC testbench's own threshold
+search at every corner and input common mode ran as ``make
+decision-subadc-common-mode``, into
+/work/runs/main/final2/decision/subadc_common_mode.
+
+The near-threshold runs gave the figures in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Switched
+     - Fallback taken
+     - PA after CLK (ns)
+     - Ripple (mV)
+     - Ripple, first conversions (mV)
+     - Error after offset (mV)
+   * - ss_cold
+     - 0 of 18
+     - 0 of 18
+     - 2.78 to 2.84
+     - 0.82
+     - 4.35, 4.12
+     - 0.35 (1.79 in the first conversions)
+   * - ss_hot
+     - 0 of 18
+     - 0 of 18
+     - 2.66 to 2.75
+     - 0.38
+     - 1.16, 0.51
+     - 1.00 (2.40 in the first conversions)
+
+The sub-DAC decisions moved by at most 10.8 mV during amplify, and no
+decision switched. Apart from the first conversion after
+the testbench's power-up, the output ripple meets the 1 mV limit and misses
+the 0.5 mV aim. The first conversion rings at both corners, more than with
+the ringamp of 5effc69 (note Ringing of the first amplify after power-up).
+
+The sub-ADC testbench found the thresholds in the following table, with
+the input common mode at VCM and 50 mV either side of it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - incm = -0.05 (mV)
+     - incm = 0 (mV)
+     - incm = +0.05 (mV)
+   * - tt
+     - +-123.8
+     - +-123.8
+     - +-123.8
+   * - ss_cold
+     - +-123.8
+     - +-123.8
+     - +-123.8
+   * - ss_hot
+     - +-124.6
+     - +-124.6
+     - +-124.6
+   * - ff_cold
+     - +-123.0
+     - +-123.0
+     - +-123.0
+   * - ff_hot
+     - +-118.4
+     - +-118.4
+     - +-119.1
+
+The search steps by 0.78 mV, and the two thresholds of each run came out
+equal and opposite. The input common mode moved no threshold by more than
+one step, and every threshold is within 6.7 mV of +-125 mV (ff_hot),
+inside the 12 mV that the redundancy budget leaves once offset and
+aperture are taken. No decision of the testbench failed.

@@ -1,5 +1,5 @@
 .. ============================================================================
-.. dz_runs.rst    Late output kick, design runs and results
+.. dz.rst    Late output kick, design runs and results
 .. ============================================================================
 
 ================================

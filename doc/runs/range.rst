@@ -153,3 +153,99 @@ which the merged core and the wider sub-ADC hold latches share and which
 was not split further. EN reaches the controller 0.34 ns after the shifted
 clock edge in every case and is taken on the next edge (BIAS_EN 1.01
 periods after the launching edge).
+
+4. Stage as it now stands
+=========================
+
+Sections 2 and 3 were run with the ringamp of commit 5effc69. Both sets of
+runs were repeated on commit 0fc9d7e, which adds the common-mode trim of
+the ringamp (2 fF from PA onto each summing node), with ``make
+range-corners RANGE_OUT=/work/runs/main/final2/range`` and ``make
+supply-crossing SUPPLY_OUT=/work/runs/main/final2/supply``. The errors at
+the range ends are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - +0.5 V end (mV)
+     - -0.5 V end (mV)
+     - Worst of nine (mV)
+     - Failures
+     - Ripple (mV)
+   * - tt
+     - -0.57
+     - +0.67
+     - 0.67
+     - 0
+     - 0.44
+   * - ss_cold
+     - -2.03
+     - +2.25
+     - 2.25
+     - 0
+     - 0.21
+   * - ss_hot
+     - -1.26
+     - +1.31
+     - 1.31
+     - 0
+     - 0.31
+   * - ff_cold
+     - -0.47
+     - +0.46
+     - 0.47
+     - 0
+     - 0.16
+   * - ff_hot
+     - -0.72
+     - +0.73
+     - 0.73
+     - 0
+     - 0.13
+
+The trim took the ss_cold end from 2.76 mV to 2.25 mV, and the 1 mV aim is
+still missed at ss_cold and ss_hot. At ss_cold the nominal inputs of
++-0.475 V already err by 1.9 mV, the dead-zone pattern of the note Dead
+zone too wide at the slow corners, so the headroom of the output PMOS is no
+longer the only cause.
+
+The power-down currents at ff_hot with the supplies crossed are given in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - VDD (V)
+     - VDDD (V)
+     - Clock stopped
+     - Total (uA)
+     - From VDD (uA)
+     - From VDDD (uA)
+   * - 1.08
+     - 1.32
+     - low
+     - 0.97
+     - 0.84
+     - 0.13
+   * - 1.08
+     - 1.32
+     - high
+     - 0.98
+     - 0.86
+     - 0.12
+   * - 1.32
+     - 1.08
+     - low
+     - 1.13
+     - 1.03
+     - 0.10
+   * - 1.32
+     - 1.08
+     - high
+     - 1.14
+     - 1.04
+     - 0.10
+
+Every case stays below the 3 uA of the power-down row, and EN is taken on
+the next edge (capture after 1.01 periods, 0.34 ns of margin).

@@ -17,32 +17,32 @@ KEDRING is the first residue stage of a pipelined ADC on IHP SG13G2. It samples 
 
 ## 2. Results
 
-Every figure below comes from the schematic: no layout is drawn yet, and the real-number model is not built yet. They are from `make test` (which runs `signoff run signoff/kedring.toml`) on a clean clone on 2026-12-20, at the five corners of the specification (tt; ss at 1.08 V and -40 C or 85 C; ff at 1.32 V and -40 C or 85 C), with every analog block as transistors and the controller as kit gates. That run ended SIGNOFF OPEN: every row that it could measure was met, and the rest are on signoff/pending.
+Every figure below comes from the schematic: no layout is drawn yet, and the real-number model is not built yet. They are from `make test` (which runs `signoff run signoff/kedring.toml`) in `.ci/run` on a clean clone on 2026-12-21 (commit 0fc9d7e), at the five corners of the specification (tt; ss at 1.08 V and -40 C or 85 C; ff at 1.32 V and -40 C or 85 C), with every analog block as transistors and the controller as kit gates. That run ended SIGNOFF OPEN: every row that it could measure was met, apart from the two stretch rows, which gate nothing, and the rest are on signoff/pending.
 
 | Row | Limit | At tt | Worst | Where | Status |
 |---|---|---|---|---|---|
 | Failed conversions, typical corner (function_typical) | 0 | 0 | 0 | tt | met at tt |
 | Failed conversions, every corner (function) | 0 | 0 | 0 | all five | met at tt and every corner |
-| Residue error, 40 MS/s, common offset removed | ≤ 4 mV | 0.41 mV | 0.66 mV | ff_hot | met at tt and every corner |
-| Residue error, ten mismatch samples | ≤ 4 mV | 0.58 mV | 0.58 mV | tt, sample 8 | met at tt |
-| Residue error with 40 mV pp ripple on VDD, four ripple phases | ≤ 5 mV | 0.71 mV | 3.37 mV | ss_cold | met at tt and every corner |
-| Differential output ripple, last 2 ns of amplify | ≤ 1 mV | 0.13 mV | 0.86 mV | ss_cold | met at tt and every corner |
-| Residue error, stretch | ≤ 1.5 mV | 0.41 mV | 0.66 mV | ff_hot | met (stretch row) |
-| Residue error at 60 MS/s, stretch | ≤ 4 mV | 0.55 mV | 10.4 mV | ss_cold | missed (stretch row, gates nothing) |
+| Residue error, 40 MS/s, common offset removed | ≤ 4 mV | 0.57 mV | 1.94 mV | ss_cold | met at tt and every corner |
+| Residue error, ten mismatch samples | ≤ 4 mV | 1.00 mV | 1.00 mV | tt, sample 8 | met at tt |
+| Residue error with 40 mV pp ripple on VDD, four ripple phases | ≤ 5 mV | 0.64 mV | 2.34 mV | ss_cold | met at tt and every corner |
+| Differential output ripple, last 2 ns of amplify | ≤ 1 mV | 0.44 mV | 0.47 mV | ss_cold | met at tt and every corner |
+| Residue error, stretch | ≤ 1.5 mV | 0.57 mV | 1.94 mV | ss_cold | missed at ss_cold (stretch row, gates nothing) |
+| Residue error at 60 MS/s, stretch | ≤ 4 mV | 2.15 mV | 9.30 mV | ss_cold | missed (stretch row, gates nothing) |
 | Wake-up, EN to first good residue | ≤ 3 periods | 2.49 | 2.49 | ss_hot | met at tt and every corner |
 | Start-up, inner nodes at either rail | ≤ 3 periods | 2.49 | 2.49 | ss_hot | met at tt and every corner |
-| Power-down current, VDD and VDDD | ≤ 3 µA | | 0.84 µA | ff_hot | met (set at ff_hot only) |
-| Active VDD power at 40 MS/s | ≤ 900 µW | 455 µW | 455 µW | tt | met at tt (set at tt only) |
-| Stability, differential pp, last 10 ns of 40 ns amplify | ≤ 1 mV | 0.001 mV | 0.032 mV | ss_hot | met at tt and every corner |
-| Stability, common-mode pp, same window | ≤ 2 mV | 0.005 mV | 0.20 mV | ss_cold | met at tt and every corner |
+| Power-down current, VDD and VDDD | ≤ 3 µA | | 1.15 µA | ff_hot | met (set at ff_hot only) |
+| Active VDD power at 40 MS/s | ≤ 900 µW | 493 µW | 493 µW | tt | met at tt (set at tt only) |
+| Stability, differential pp, last 10 ns of 40 ns amplify | ≤ 1 mV | 0.003 mV | 0.13 mV | ss_cold | met at tt and every corner |
+| Stability, common-mode pp, same window | ≤ 2 mV | 0.009 mV | 0.063 mV | ss_hot | met at tt and every corner |
 | Routed controller power | ≤ 900 µW | | | | pending: not through the OpenROAD flow yet |
 | Model against transistors | ≤ 1 mV | | | | pending: model not built yet |
 | SNDR, ideal 8-bit back end, 19 MHz, -1 dBFS (model) | ≥ 47 dB | | | | pending: model not built yet |
 | Controller bench, reset test, routing, setup and hold slack | 0 failures, 0 unknowns, 0 violations, ≥ 0 ns | | | | pending: not built yet |
 
-The planted fault `subadc_taps_swapped` (the high comparator of the sub-ADC takes its ladder taps in the wrong order, a patch applied to a copy) fails function_typical in the same run, as it must.
+The planted fault `subadc_taps_swapped` (the reference units of the high comparator sample their references on the wrong sides, so DH switches at −125 mV instead of +125 mV; a patch applied to a copy) fails function_typical in the same run, as it must.
 
-Run time: one stage run at 40 MS/s takes 73 CPU s at tt and 76 CPU s at ff_cold (ngspice user time of the stage deck rerun by itself while four other simulations ran on the 8-core machine, 2026-12-20), against a budget of 2 CPU minutes. The whole of `.ci/run` took 811 s on 8 cores on that clean clone.
+Run time: one stage run at 40 MS/s takes 197 CPU s at tt and 184 CPU s at ss_cold (ngspice user time of the stage deck of that run, rerun by itself while two to four other simulations ran on the 8-core machine, 2026-12-21), over the budget of 2 CPU minutes; this is on signoff/pending. The whole of `.ci/run` took 1911 s on 8 cores on that clean clone, with two design-run simulations sharing the machine for part of it.
 
 ## 3. Set-up
 
@@ -61,17 +61,17 @@ The stage has the pins listed below. References and VCM are decoupled on chip by
 
 | Pin | Direction | Level | Notes |
 |---|---|---|---|
-| VINP, VINM | in | VCM ± 0.25 V | 1.0 V pp differential |
+| VINP, VINM | in | VCM ± 0.25 V | 1.0 V pp differential; input common mode within VCM ± 15 mV |
 | VREFP, VREFM | in | 0.85 V, 0.35 V | VREFP − VREFM = Vref = 0.5 V |
-| VCM | in | 0.60 V | output common-mode target |
+| VCM | in | 0.60 V | output common-mode target; the output common mode moves by about 1.9 mV per mV of input common mode |
 | OUTP, OUTM | out | VCM ± 0.25 V | drives 250 fF a side through the next stage's switch |
-| CLK | in | VDD swing | 40 MS/s, 50 % duty; sampling instant at the rising edge |
+| CLK | in | VDD swing | 40 MS/s, 50 % duty; sampling instant at the rising edge; shifted to VDDD inside the stage for the controller |
 | EN | in | VDDD swing | raised just after a rising CLK edge; its fall clears the stage at once |
 | RST_N | in | VDDD swing | asynchronous reset of the controller |
 | VALID | out | VDDD swing | high while the residue being amplified is valid |
 | DH, DL | out | VDD swing | decisions, D = DH + DL − 1, held through amplify |
 | SAMPLE_NEXT, SAMPLE_NEXT_L | out | VDD swing | next stage's sampling phases; SAMPLE_NEXT falls first, SAMPLE_NEXT_L 0.3 ns later |
-| VDD, VDDD, VSS | supply | 1.2 V | VDD analog, VDDD controller |
+| VDD, VDDD, VSS | supply | 1.2 V | VDD analog, VDDD controller; each from 1.08 V to 1.32 V, independent of the other |
 
 ## 5. Tools
 
