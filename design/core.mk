@@ -19,13 +19,15 @@ core_incm: all
 		--at fclk=40e6 --at incm=-0.05,0.05 --out $(CORE_RUNS)/incm -j $(CORE_JOBS)
 
 # -----------------------------------------------------------------------------
-# Ten mismatch samples at ss_cold, fixed seed
+# Input common mode 15 mV below and above VCM, the range of the pins table
 # -----------------------------------------------------------------------------
-# input common mode 15 mV either side of VCM, the range given in the pins table
 core_incm_range: all
 	signoff sim signoff/kedring.toml stage --corner $(CORE_CORNERS) --samples 0 \
 		--at fclk=40e6 --at incm=-0.015,0.015 --out $(CORE_RUNS)/incm_range -j $(CORE_JOBS)
 
+# -----------------------------------------------------------------------------
+# Ten mismatch samples at ss_cold, fixed seed
+# -----------------------------------------------------------------------------
 core_mismatch_ss_cold: all
 	signoff sim signoff/kedring.toml stage --corner ss_cold --samples 10 --seed 7 \
 		--at fclk=40e6 --out $(CORE_RUNS)/mismatch_ss_cold -j $(CORE_JOBS)

@@ -380,8 +380,7 @@ def amplify_probe(args):
         run = deck.parents[3].name
         folder = out / run
         folder.mkdir(parents=True, exist_ok=True)
-        for name in ("cells.spice",):
-            (folder / name).write_text((deck.parent / name).read_text())
+        (folder / "cells.spice").write_text((deck.parent / "cells.spice").read_text())
         (folder / "probe.sp").write_text(probe_deck(deck.read_text()))
         spice_init(folder)
         with (folder / "probe.log").open("w") as log:
