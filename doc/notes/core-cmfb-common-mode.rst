@@ -115,7 +115,8 @@ of that work, not part of the stage).
 The stage keeps the plain CMFB and takes the switch charge c0 out with a
 common-mode trim of 2 fF from PA onto each summing node, which moves the
 output common mode down by about 10 mV. At the nominal input common mode the
-output common mode is then within 16 mV of VCM at every corner. The fault
+output common mode is then within 16 mV of VCM at every corner (stage runs
+in /work/runs/main/tail_s and final2/core, schematic). The fault
 stays open: the output common mode still moves by about 1.9 mV per mV of
 input common mode, so the stage is specified for an input common mode of
 VCM +- 15 mV. At ss_cold the output common mode left the 50 mV window with

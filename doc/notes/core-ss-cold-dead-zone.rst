@@ -133,6 +133,7 @@ ended every conversion at one edge of the dead zone (1.01 mV at ss_cold), but
 it left 1.75 mV of output ripple for inputs near a threshold (note Stage-1
 supply filter made the output creep). The stage keeps the tail and the trim.
 Still open: the dead zone at 1.08 V and -40 C costs 1.94 mV of residue error
-at ss_cold, inside the 4 mV limit and over the 1.5 mV stretch limit. Only a
+at ss_cold (stage testbench of the sign-off run on commit 0fc9d7e,
+schematic), inside the 4 mV limit and over the 1.5 mV stretch limit. Only a
 faster ringamp at the slow corners, which would let a narrower dead zone
 stop, or a gate drive above VDD would narrow it.

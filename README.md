@@ -61,7 +61,7 @@ The stage has the pins listed below. References and VCM are decoupled on chip by
 
 | Pin | Direction | Level | Notes |
 |---|---|---|---|
-| VINP, VINM | in | VCM ± 0.25 V | 1.0 V pp differential; input common mode within VCM ± 15 mV |
+| VINP, VINM | in | VCM ± 0.25 V | 1.0 V pp differential; input common mode within VCM ± 15 mV (stage testbench at every corner, schematic; doc/runs/core.rst, section 6) |
 | VREFP, VREFM | in | 0.85 V, 0.35 V | VREFP − VREFM = Vref = 0.5 V |
 | VCM | in | 0.60 V | output common-mode target; the output common mode moves by about 1.9 mV per mV of input common mode |
 | OUTP, OUTM | out | VCM ± 0.25 V | drives 250 fF a side through the next stage's switch |
