@@ -8,6 +8,9 @@ DECISION_OUT     ?= build/design/decision
 DECISION_CORNERS ?= tt ss_cold ss_hot ff_cold ff_hot
 DECISION_NEAR    ?= ss_cold ss_hot
 DECISION_SWEEP   := $(PYTHON) design/decision_sweep.py
+comma            := ,
+space            := $(empty) $(empty)
+DECISION_LIST     = $(subst $(space),$(comma),$(strip $(DECISION_CORNERS)))
 
 # Search ranges of the first run, 25 mV either side of the ideal thresholds.
 # A threshold outside them stops its sweep with an error.
@@ -68,5 +71,5 @@ $(DECISION_OUT)/amplify_%/amplify.csv: $(DECISION_OUT)/near_%/near.csv
 .PHONY: decision-subadc-common-mode
 
 decision-subadc-common-mode: all
-	signoff sim signoff/kedring.toml subadc --corner tt,ss_cold,ss_hot,ff_cold,ff_hot \
+	signoff sim signoff/kedring.toml subadc --corner $(DECISION_LIST) \
 		--samples 0 --at incm=-0.05,0,0.05 --out $(DECISION_OUT)/subadc_common_mode -j 2

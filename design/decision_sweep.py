@@ -291,8 +291,8 @@ def near_threshold(args):
 # failed meas keeps its previous value.
 PROBE_SAVE = (" v(clk) v(xdut.ps) v(xdut.latch) v(xdut.xsubadc.eni) v(xdut.pa) v(xdut.readyb)"
               " v(xdut.dhs) v(xdut.dls)")
-PROBE_LOOP = """
-echo "index,clk,ps,latch,enable,ready,pa,read,dhs_swing,dls_swing" > probe.csv
+PROBE_LOOP = f"""
+echo "{','.join(PROBE_COLUMNS)}" > probe.csv
 let index = 1
 while index <= 9
   let t_read = -1
@@ -361,12 +361,11 @@ def amplify_rows(probe, conversions, vdd):
 
 
 def spice_init(folder):
-    """ngspice's start-up file for the probe: the kit's OSDI models and the testbench settings."""
-    models = sorted(Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))
-    if not models:
-        raise BadInput("no OSDI models of the kit under $PDK_ROOT")
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
-    (folder / ".spiceinit").write_text("\n".join(lines + [f"osdi {path}" for path in models]) + "\n")
+    """The kit's ngspice start-up file, which loads its OSDI models through $PDK."""
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/.spiceinit")
+    if not kit.is_file():
+        raise BadInput(f"{kit}: missing")
+    (folder / ".spiceinit").write_text(kit.read_text() + "set numdgt=10\n")
 
 
 def amplify_probe(args):
@@ -385,7 +384,7 @@ def amplify_probe(args):
         spice_init(folder)
         with (folder / "probe.log").open("w") as log:
             subprocess.run(["ngspice", "-b", "probe.sp"], stdout=log, stderr=subprocess.STDOUT, cwd=folder,
-                           env=os.environ | {"SPICE_USERINIT_DIR": str(folder)}, check=False)
+                           env=os.environ | {"SPICE_USERINIT_DIR": str(folder), "PDK": "ihp-sg13g2"}, check=False)
         if not (folder / "probe.csv").is_file():
             raise BadInput(f"{folder}: the probe wrote no probe.csv")
         probe = stage_post.read_rows(folder / "probe.csv", PROBE_COLUMNS)

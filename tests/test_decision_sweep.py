@@ -234,6 +234,26 @@ def test_probe_deck_without_control_fails():
         sweep.probe_deck("* stage\n.end\n")
 
 
+def test_probe_header_names_every_column():
+    header = sweep.PROBE_LOOP.strip("\n").splitlines()[0]
+    assert header == 'echo "' + ",".join(sweep.PROBE_COLUMNS) + '" > probe.csv'
+
+
+def test_spice_init_is_the_kit_file(tmp_path, monkeypatch):
+    kit = tmp_path / "kit" / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    kit.mkdir(parents=True)
+    (kit / ".spiceinit").write_text("osdi '$PDK_ROOT/$PDK/psp103.osdi'\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
+    sweep.spice_init(tmp_path)
+    assert (tmp_path / ".spiceinit").read_text().startswith("osdi '$PDK_ROOT/$PDK/psp103.osdi'\n")
+
+
+def test_spice_init_without_the_kit_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(sweep.BadInput):
+        sweep.spice_init(tmp_path)
+
+
 def test_amplify_start_and_fallback():
     probe = [probe_entry(1), probe_entry(2, ready_ns=2.4, pa_ns=2.6), probe_entry(3, ready_ns=2.8, pa_ns=2.7),
              probe_entry(4, ready_ns=None, pa_ns=2.7)]
