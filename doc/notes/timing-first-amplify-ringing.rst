@@ -39,3 +39,46 @@ at x_ss_hot_1v32 gave 0.67 mV in its first conversion against at most
 0.37 mV in the others (schematic, /work/runs/main/final2). The next-stage
 copy's capacitors start empty in the testbench, so the first amplify also
 charges them to the output common mode. The fault is open.
+
+Diagnosis at ss_cold
+--------------------
+
+Debug copies of the near-threshold deck at ss_cold (first input +0.1259 V,
+stopped after the second or third conversion, /work/runs/main/first) were
+compared node by node with a stage run whose inputs alternate between 0 V
+and the near-threshold values (``signoff sim signoff/kedring.toml stage
+--corner ss_cold --samples 0 --at fclk=40e6 --at v1=0 --at v2=0.125892 ...``,
+/work/runs/main/first/seq/zero_near). In that run every near-threshold
+conversion that follows a zero residue settles, with at most 0.25 mV of
+ripple, so a near-threshold input alone does not ring. Half a nanosecond
+before the first PA, the first conversion differs from a later one in two
+ways only. The next stage's bottom plates sit at 0.33 V instead of about
+0.58 V, because its capacitors have never been connected to the outputs. HB
+is still 15 mV above its settled level, so the stage-1 PMOS gates start
+18 mV higher.
+
+The larger common-mode step from the next stage leaves the stage-1 inverter
+of the half that must fall short of its rail (A1P stops near 0.58 V instead
+of 0.25 V), so the output arrives about 1 ns late and its last ring falls in
+the final 2 ns. The following debug variants were run (schematic, ss_cold,
+ripple of the first conversion).
+
+============================================================ ============
+Variant                                                      Ripple (mV)
+============================================================ ============
+As drawn                                                     4.35
+HB divider at a quarter of its resistance                    3.80
+Next stage's phases held high during PRE (behavioural)       1.79
+The same, bottom plate released 0.3 ns after the top plate   3.06
+The same, with the quarter-resistance HB divider             2.25
+Ringamp enabled with BIAS_EN, next stage held during PRE     1.80
+============================================================ ============
+
+The behavioural sources in the third to sixth variants are a diagnostic
+only and are not part of the design. No variant brings the first conversion
+under 1 mV, and the figure moves by a factor of two with small changes of
+the starting state, because the last ring lands at the edge of the ripple
+window. The later near-threshold conversions at ss_cold use 0.69 mV to
+0.81 mV of the same limit. Both point at the ringamp's speed at 1.08 V and
+-40 C, the cause of the 60 MS/s miss and of the dead zone there, rather
+than at the wake-up sequence. The fault stays open.
