@@ -57,10 +57,10 @@ ways only. The next stage's bottom plates sit at 0.33 V instead of about
 is still 15 mV above its settled level, so the stage-1 PMOS gates start
 18 mV higher.
 
-The larger common-mode step from the next stage leaves the stage-1 inverter
-of the half that must fall short of its rail (A1P stops near 0.58 V instead
-of 0.25 V), so the output arrives about 1 ns late and its last ring falls in
-the final 2 ns. The following debug variants were run (schematic, ss_cold,
+In the first conversion the stage-1 inverter of the half that must fall
+stops short of its rail (A1P near 0.58 V, against 0.25 V in a later
+conversion with the same decision), so the output arrives about 1 ns late
+and its last ring falls in the final 2 ns. The following debug variants were run (schematic, ss_cold,
 ripple of the first conversion).
 
 ============================================================ ============
