@@ -13,8 +13,15 @@
 * -----------------------------------------------------------------------------
 * Supplies, 0.5 ohm; VDD carries a square ripple of 1 ns edges when asked
 * -----------------------------------------------------------------------------
+* Without ripple VDD is a plain DC source. A pulse of zero amplitude still
+* puts four breakpoints into every ripple period, each followed by a 10 ps
+* step, which cost about 5 % of the time points of a stage run.
+.if (ripple == 0)
+VVDD  vdd_src  0 {vdd}
+.else
 VVDD  vdd_src  0 pulse({vdd-ripple/2} {vdd+ripple/2} {ripple_delay} 1n 1n
 + {ripple_period/2-1n} {ripple_period})
+.endif
 RVDD  vdd_src  vdd 0.5
 VVDDD vddd_src 0 {vddd}
 RVDDD vddd_src vddd 0.5
