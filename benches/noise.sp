@@ -68,8 +68,7 @@ CRINGM summ      0         40f
 * -----------------------------------------------------------------------------
 * Network under test
 * -----------------------------------------------------------------------------
-XMDAC  vinp vinm sump summ outp outm csap csbp csam csbm vrefm ps psb pse pseb pa pab
-+ ginp ginm vdd 0 mdac
+XMDAC  vinp vinm sump summ outp outm csap csbp csam csbm vrefm ps psb pse pseb pa pab vdd 0 mdac
 XDAC   csap csbp csam csbm dh dl pa pab vrefp vrefm vdd 0 subdac
 XREF   vrefp vrefm vcm 0 refcap
 
@@ -77,8 +76,8 @@ XREF   vrefp vrefm vcm 0 refcap
 * is tied 0.88 x VDD above its input, the level that the sampling bench
 * measures. Tying it to the input rather than to ground keeps VGS constant in
 * the small-signal analysis, as the bootstrap does.
-VBGP   ginp        vinp  {0.88*vdd}
-VBGM   ginm        vinm  {0.88*vdd}
+VBGP   xmdac.ginp  vinp  {0.88*vdd}
+VBGM   xmdac.ginm  vinm  {0.88*vdd}
 
 * -----------------------------------------------------------------------------
 * Held charge

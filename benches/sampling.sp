@@ -102,15 +102,7 @@ IACB   csbp      0        dc 0 ac 1
 * -----------------------------------------------------------------------------
 * Front end under test
 * -----------------------------------------------------------------------------
-XMDAC  vinp vinm sump summ outp outm csap csbp csam csbm vrefm ps psb pse pseb pa pab
-+ ginp ginm vdd 0 mdac
-
-* The sub-ADC's input switches (8 um a side) and their route load the same
-* boosted gates
-XSUBP  vinp      ginp     vinp 0 sg13_lv_nmos w=8u l=0.13u ng=4
-XSUBM  vinm      ginm     vinm 0 sg13_lv_nmos w=8u l=0.13u ng=4
-XCWSP  ginp      0        cparasitic c=14f
-XCWSM  ginm      0        cparasitic c=14f
+XMDAC  vinp vinm sump summ outp outm csap csbp csam csbm vrefm ps psb pse pseb pa pab vdd 0 mdac
 XDAC   csap csbp csam csbm dh dl pa pab vrefp vrefm vdd 0 subdac
 XREF   vrefp vrefm vcm 0 refcap
 

@@ -72,8 +72,7 @@ RPAB   pab_s   pab     50
 * -----------------------------------------------------------------------------
 * Network under test
 * -----------------------------------------------------------------------------
-XMDAC  vinp vinm sump summ outp outm csap csbp csam csbm vrefm ps psb pse pseb pa pab
-+ ginp ginm vdd 0 mdac
+XMDAC  vinp vinm sump summ outp outm csap csbp csam csbm vrefm ps psb pse pseb pa pab vdd 0 mdac
 XDAC   csap csbp csam csbm dh dl pa pab vrefp vrefm vdd 0 subdac
 XREF   vrefp vrefm vcm 0 refcap
 XCORE  sump summ outp outm vcm ps psb pa pab ring_en bias_en pre vdd 0 core

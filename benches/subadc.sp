@@ -81,17 +81,8 @@ RINM   INMS   VINM   50
 * Devices under test and loads
 * -----------------------------------------------------------------------------
 XPH    CLK PH_EN READYB PSE PSEB PS PSB PA PAB LATCH HOLD SAMPLE_NEXT SAMPLE_NEXT_L VDDP 0 phases
-XDUT   VINP VINM VREFP VREFM PSE PSEB PS PSB LATCH HOLD CMP_EN READYB DHS DLS DH DL GATEP GATEM
-+ VDDA 0 subadc
-
-* MDAC input gate drivers, which the sub-ADC shares, with the gates of the
-* MDAC's four 10 um input switches a side and the route between the blocks
-XBGP   VINP   GATEP  PS  PSB  VDDA 0  bootgate
-XBGM   VINM   GATEM  PS  PSB  VDDA 0  bootgate
-XSWP   VINP   GATEP  VINP 0   sg13_lv_nmos w=40u l=0.13u ng=4
-XSWM   VINM   GATEM  VINM 0   sg13_lv_nmos w=40u l=0.13u ng=4
-XCW14  GATEP  0  cparasitic c=14f
-XCW15  GATEM  0  cparasitic c=14f
+XDUT   VINP VINM VREFP VREFM PSE PSEB PS PSB LATCH HOLD CMP_EN READYB DHS DLS DH DL VDDA 0
++ subadc
 
 * phase loads as in the phase generator testbench
 CPSE   PSE    0  60f

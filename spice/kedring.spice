@@ -34,14 +34,14 @@ XPHASES CLK PH_EN READYB PSE PSEB PS PSB PA PAB LATCH HOLD SAMPLE_NEXT SAMPLE_NE
 * Decision
 * -----------------------------------------------------------------------------
 XSUBADC VINP VINM VREFP VREFM PSE PSEB PS PSB LATCH HOLD CMP_EN READYB DHS DLS DH DL
-+ GINP GINM VDD VSS subadc
++ VDD VSS subadc
 XSUBDAC CSAP CSBP CSAM CSBM DHS DLS PA PAB VREFP VREFM VDD VSS subdac
 
 * -----------------------------------------------------------------------------
 * Residue
 * -----------------------------------------------------------------------------
 XMDAC VINP VINM SUMP SUMM OUTP OUTM CSAP CSBP CSAM CSBM VREFM
-+ PS PSB PSE PSEB PA PAB GINP GINM VDD VSS mdac
++ PS PSB PSE PSEB PA PAB VDD VSS mdac
 XCORE SUMP SUMM OUTP OUTM VCM PS PSB PA PAB RING_EN BIAS_EN PRE VDD VSS core
 XREFCAP VREFP VREFM VCM VSS refcap
 
@@ -58,10 +58,6 @@ XCWPAB  PAB  VSS cparasitic c=60f
 XCWLAT  LATCH VSS cparasitic c=30f
 XCWHOLD HOLD  VSS cparasitic c=30f
 XCWRDY  READYB VSS cparasitic c=20f
-
-* Boosted input gates from the MDAC to the sub-ADC, about 50 um
-XCWGIP GINP VSS cparasitic c=10f
-XCWGIM GINM VSS cparasitic c=10f
 
 * Decisions across to the sub-DAC, and to the pins
 XCWDHS DHS VSS cparasitic c=15f

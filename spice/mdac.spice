@@ -2,16 +2,13 @@
 * mdac.spice    Flip-around MDAC, bottom-plate sampled, two sides
 * =============================================================================
 
-.subckt mdac VINP VINM SUMP SUMM OUTP OUTM CSAP CSBP CSAM CSBM VREFM PS PSB PSE PSEB PA PAB
-+ GINP GINM VDD VSS
+.subckt mdac VINP VINM SUMP SUMM OUTP OUTM CSAP CSBP CSAM CSBM VREFM PS PSB PSE PSEB PA PAB VDD VSS
 
 * Every capacitor is made of 125 fF units (9.08 um square) and each unit has
 * its own 10 um switch, so all bottom plates track with the same time constant
 * and Cs/Cf is set by unit matching alone. One bootstrapped gate serves the
-* input switches of a side, and one its flip-around switch. The input gates
-* GINP and GINM also drive the sub-ADC's input switches, which open on the
-* same PS edge. PSEB is not used, because the top-plate switch is driven by
-* PSE directly.
+* input switches of a side, and one its flip-around switch. PSEB is not used,
+* because the top-plate switch is driven by PSE directly.
 
 * -----------------------------------------------------------------------------
 * Side p

@@ -3,7 +3,7 @@
 * =============================================================================
 
 .subckt subadc VINP VINM VREFP VREFM PSE PSEB PS PSB LATCH HOLD CMP_EN READYB DHS DLS DH
-+ DL GATEP GATEM VDD VSS
++ DL VDD VSS
 
 * Each comparator samples the input on its own capacitors, top plates at
 * VREFP until PSE falls and bottom plates on the input until PS falls, as the
@@ -20,9 +20,10 @@
 * -----------------------------------------------------------------------------
 * Switch drive
 * -----------------------------------------------------------------------------
-* GATEP and GATEM are the MDAC's bootstrapped input gates, so the input
-* switches open with the MDAC's, after the ringamp has stored its auto-zero,
-* and their turn-off kick on VINP and VINM reaches no held charge.
+* The input switches open with the MDAC's, after the ringamp has stored its
+* auto-zero, so their turn-off kick on VINP and VINM reaches no held charge.
+XBOOTP VINP   GATEP  PS     PSB    VDD    VSS    bootgate
+XBOOTM VINM   GATEM  PS     PSB    VDD    VSS    bootgate
 
 * The reference switches close as PSB rises, while the input switches are
 * still turning off. Both plates of every capacitor have been released by
