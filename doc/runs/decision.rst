@@ -358,3 +358,79 @@ equal and opposite. The input common mode moved no threshold by more than
 one step, and every threshold is within 6.7 mV of +-125 mV (ff_hot),
 inside the 12 mV that the redundancy budget leaves once offset and
 aperture are taken. No decision of the testbench failed.
+
+7. Stage testbench with VDD as a DC source
+==========================================
+
+The stage testbench now feeds VDD from a DC source when no supply ripple is
+asked for (note Stage run over its CPU budget). The circuit is that of
+section 6, and only the time steps of the testbench change. The in-stage
+thresholds, near-threshold runs and amplify probes at ss_cold and ss_hot
+were repeated on it with
+``make decision-thresholds decision-near decision-amplify
+DECISION_OUT=/work/runs/cpu/decision2 DECISION_CORNERS="ss_cold ss_hot"``
+(schematic, folders /work/runs/cpu/decision2/threshold_CORNER, near_CORNER
+and amplify_CORNER). The thresholds came out as in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - High (mV)
+     - Low (mV)
+     - Shift from +-125 mV (mV)
+     - Ordered
+   * - ss_cold
+     - +124.20
+     - -124.19
+     - -0.80, -0.81
+     - no
+   * - ss_hot
+     - +124.45
+     - -124.42
+     - -0.55, -0.58
+     - yes
+
+The brackets are 0.04 mV wide or narrower. At ss_cold the decisions near the
+thresholds were not ordered by input, so each threshold is the band that
+holds every crossing pair. Both shifts are inside the 12 mV that the
+redundancy budget leaves. The near-threshold inputs now straddle the
+thresholds at both corners, and they gave the figures in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Switched
+     - Fallback taken
+     - PA after CLK (ns)
+     - Ripple (mV)
+     - Ripple, first conversions (mV)
+     - Largest DHS, DLS movement (mV)
+   * - ss_cold
+     - 0 of 18
+     - 0 of 18
+     - 2.80 to 3.09
+     - 0.98
+     - 0.19, 4.70
+     - 9.9
+   * - ss_hot
+     - 0 of 18
+     - 0 of 18
+     - 2.65 to 2.75
+     - 0.38
+     - 1.21, 1.23
+     - 10.6
+
+No decision switched during amplify and no conversion took the fallback.
+At ss_cold the input 0.02 mV from the high threshold (0.1242 V, the last
+conversion of the first run) decided last, started amplify 3.09 ns after
+CLK and left 0.98 mV of output ripple, under the 1 mV limit by 0.02 mV.
+The runs of section 6 did not reach this case, because their inputs lay
+about 1 mV to 2 mV from the thresholds of this tree. The same nine inputs
+on the testbench of commit eb58340, with VDD from a pulse of zero
+amplitude, gave 1.32 mV for that conversion, over the limit (note Output
+ripple of a decision at the threshold).
+The first conversion of the second run at ss_cold (4.70 mV) is the case
+of the note Ringing of the first amplify after power-up.
