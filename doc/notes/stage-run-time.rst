@@ -5,17 +5,16 @@ The first whole-stage run at tt took 160 to 170 CPU seconds against a budget
 of 2 CPU minutes. Twelve bootstrapped switches in the MDAC were replaced by
 four gate drivers serving six switches, a maximum time step of 20 ps was
 raised to 100 ps, and the wake-up was shortened by one period. These brought
-the run to 156 CPU seconds. The controller alone, 126 kit transistors of 471,
-takes about a third of the time. The simulator tolerances were then set to
-reltol = 2e-4 and trtol = 25, which took the run to 88 CPU seconds at tt and
-moved no residue by more than 0.03 mV against reltol = 1e-4 with the default
-trtol. A run with the stage-1 supply filter in the ringamp was then
+the run to 156 CPU seconds. The controller alone, 126 kit transistors of
+471, takes about a third of the time. The simulator tolerances were then set
+to reltol = 2e-4 and trtol = 25, which took the run to 88 CPU seconds at tt
+and moved no residue by more than 0.03 mV against reltol = 1e-4 with the
+default trtol. A run with the stage-1 supply filter in the ringamp was then
 measured at 72.6 CPU s at tt and 76.0 CPU s at ff_cold.
 
 After the decision timing and the switched-capacitor sub-ADC (commit
-0fc9d7e) the same measurement gave 197 CPU s at tt and 184 CPU s at
-ss_cold, and the whole of the continuous integration took 1911 s on 8
-cores.
+0fc9d7e) the same measurement gave 197 CPU s at tt and 184 CPU s at ss_cold,
+and the whole of the continuous integration took 1911 s on 8 cores.
 
 Measurement
 -----------
@@ -24,10 +23,10 @@ Measurement
 runs its deck again by itself, with the kit's .spiceinit and ``rusage all``
 after the transient, under ``/usr/bin/time``. The counts of Newton
 iterations and time points are exact and repeat from run to run. The CPU
-time does not. The same deck of commit eb58340 took 145.7 s to 199.4 s at
-tt on different occasions, depending on what else ran on the machine. The
-72.6 s above could not be reproduced. Commit c4274ec, which has the circuit
-of that measurement, took 143.6 s at tt beside the decks of the next table.
+time does not. The same deck of commit eb58340 took 145.7 s to 199.4 s at tt
+on different occasions, depending on what else ran on the machine. The 72.6
+s above could not be reproduced. Commit c4274ec, which has the circuit of
+that measurement, took 143.6 s at tt beside the decks of the next table.
 Times are therefore compared only between decks that ran side by side, and
 the counts are given with them.
 
@@ -72,16 +71,16 @@ points grew by 8 %, not by a factor of two.
      - 199.4
 
 No Newton solve fails: ``itl4=40`` in a copy of the deck gave the same
-counts, so every rejected point is a truncation-error rejection at the
-start of an edge. The 100 ps maximum step sets about 2650 of the 5058
-accepted points. A copy with a 1 ns maximum step (a diagnosis only, the
-testbench keeps 100 ps) had 1490 fewer accepted points but only 12 % fewer
-iterations. About 85 % of the iterations are therefore spent in the two
-switching windows of each period, 0 ns to 3 ns after the rising CLK edge and
-12.5 ns to 15 ns. There, some 40 gates switch one after another (phase
-generator, controller clock, sub-ADC enable, comparators, hold latches,
-sub-DAC, amplify phases, next-stage switches), and each transition takes two
-to four steps of 10 ps to 35 ps.
+counts, so every rejected point is a truncation-error rejection at the start
+of an edge. The 100 ps maximum step sets about 2650 of the 5058 accepted
+points. A copy with a 1 ns maximum step (a diagnosis only, the testbench
+keeps 100 ps) had 1490 fewer accepted points but only 12 % fewer iterations.
+About 85 % of the iterations are therefore spent in the two switching
+windows of each period, 0 ns to 3 ns after the rising CLK edge and 12.5 ns
+to 15 ns. There, some 40 gates switch one after another (phase generator,
+controller clock, sub-ADC enable, comparators, hold latches, sub-DAC,
+amplify phases, next-stage switches), and each transition takes two to four
+steps of 10 ps to 35 ps.
 
 The stage testbenches also fed VDD from a pulse source when no ripple was
 asked for. A pulse of zero amplitude still puts four breakpoints into every
@@ -97,9 +96,9 @@ Attempts
 Each attempt below was measured at tt on a copy of the stage deck with VDD
 as a DC source, in /work/runs/cpu/diag. The rows marked as bounds remove a
 block outright and are not designs. They bound what merging or reworking
-that block can give. The CPU ratio is taken against the deck that ran
-beside the copy, that of commit eb58340 for the first two rows and the
-present deck for the others.
+that block can give. The CPU ratio is taken against the deck that ran beside
+the copy, that of commit eb58340 for the first two rows and the present deck
+for the others.
 
 .. list-table::
    :header-rows: 1
@@ -112,7 +111,7 @@ present deck for the others.
    * - VDD as a DC source
      - 630
      - 21291
-     - 0.96 to 1.0
+     - 0.92 to 1.0
      - kept
    * - sub-ADC input switches on the MDAC's input gates (18 transistors less)
      - 612
@@ -146,14 +145,14 @@ present deck for the others.
      - 0.94
      - 1.4 % fewer iterations, not kept
 
-Even with shared input gates and without hold latches and fallback chain,
-a run takes 0.82 of the time of the present stage, more than the 2 CPU minutes whenever the
-present stage takes over 146 s. The sub-ADC and the phase generator hold
-296 of the 630 transistors. The controller (126 transistors), the
-next-stage copy of the testbench (26) and the core (84) are evaluated at
-every iteration as well, and the windows of sequential switching are set
-by the decision timing of the architecture (section 4). The budget is
-still missed, with the figures of the next section.
+Even with shared input gates and without hold latches and fallback chain, a
+run takes 0.82 of the time of the present stage, more than the 2 CPU minutes
+whenever the present stage takes over 146 s. The sub-ADC and the phase
+generator hold 296 of the 630 transistors. The controller (126 transistors),
+the next-stage copy of the testbench (26) and the core (84) are evaluated at
+every iteration as well, and the windows of sequential switching are set by
+the decision timing of the architecture (section 4). The budget is still
+missed, with the figures of the next section.
 
 Present stage
 -------------
@@ -164,8 +163,11 @@ The decks of the final stage runs (``signoff sim signoff/kedring.toml stage
 ``make cpu-time`` does, in /work/runs/cpu/cputime/new_CORNER. The decks of
 commit eb58340 ran beside them at tt and ss_cold (base_tt, base_ss_cold).
 The two pairs ran at different times, and their time per iteration
-differs by 35 % (7.7 ms at tt, 5.6 ms at ss_cold). The figures are given in
-the following table.
+differs by 35 % (7.7 ms at tt, 5.6 ms at ss_cold). ``make cpu-time
+CPU_CORNERS=tt`` itself, run on this tree and on a clone of eb58340 at the
+same time (folders /work/runs/cpu/cpumk/new and base), gave 166.1 s against
+180.2 s with the same counts. The figures are given in the following
+table.
 
 .. list-table::
    :header-rows: 1
@@ -207,7 +209,8 @@ the following table.
      - 124.1
      -
 
-Counts in brackets are those of commit eb58340. The run is 3 % to 5 %
-cheaper than before. In these runs the 2 CPU minute budget is met at
-ss_cold and ss_hot and missed at tt, ff_cold and ff_hot, and at no corner
-is it met with the 30 % margin that the spread of this machine asks for.
+Counts in brackets are those of commit eb58340. The run needs 3 % fewer
+iterations than before and took 4 % to 8 % less CPU time beside it. In these
+runs the 2 CPU minute budget is met at ss_cold and ss_hot and missed at tt,
+ff_cold and ff_hot, and at no corner is it met with the 30 % margin that the
+spread of this machine asks for.
