@@ -7,11 +7,12 @@ own two gate drivers were removed (18 transistors). The stage testbench at
 40 MS/s (schematic, commit 4cd4222, ``signoff sim signoff/kedring.toml
 stage --corner CORNER --samples 0 --at fclk=40e6``, folders
 /work/runs/cpu/p1_tt, p1_ss_cold and p1_corners) kept every decision and
-every row, but the residue error grew at every corner, as the following
-table shows. The change of each residue was proportional to the input,
-about -0.32 mV per volt at ff_hot, so the input was sampled 0.016 % small.
-The same testbench with its own drivers moves a residue by at most 0.03 mV
-at tt and ff_hot from numerics alone.
+every row, but the residue error grew at every corner against the
+continuous integration of commit eb58340, as the following table shows.
+The change of each residue was proportional to the input, about -0.32 mV
+per volt at ff_hot, so the input was sampled 0.016 % small. Numerics alone
+move a residue of this testbench by at most 0.03 mV at tt and ff_hot and by
+0.1 mV at ss_cold, so only the growth at ss_cold is within that spread.
 
 .. list-table::
    :header-rows: 1
