@@ -211,11 +211,12 @@ command that made it.
        at ss_cold, and 2.34 mV of supply-ripple error at worst. The drift had
        ended every conversion at one edge of the dead zone, so the residue
        error at ss_cold rose to 1.94 mV, over the 1.5 mV stretch limit, which
-       stays missed on the pending list. Narrower dead-zone gates and a late
-       output kick broke the ripple, and a 360 ohm filter met the stretch
-       row but left 1.75 mV of ripple for inputs near a threshold (notes Dead
-       zone too wide at the slow corners and Stage-1 supply filter made the
-       output creep).
+       stays missed on the pending list. Narrower dead-zone gates, a late
+       output kick and three gate drives past the rails narrowed the dead
+       zone but broke the ripple, nominally, at ss_hot or in mismatch, and a
+       360 ohm filter met the stretch row but left 1.75 mV of ripple for
+       inputs near a threshold (notes Dead zone too wide at the slow corners
+       and Stage-1 supply filter made the output creep).
      - output_ripple row; ``make core_mismatch_ss_cold``, doc/runs/core.rst
    * - 19
      - The CMFB does not set the output common mode. With the input common
@@ -298,9 +299,13 @@ command that made it.
        ss_cold for an input near the low threshold, 1.01 mV for +0.175 V.
        The stage testbench starts with +0.075 V and does not see it.
      - serious
-     - Not fixed, and not traced beyond the sub-ADC and phase generator,
-       which behave as in later conversions: 4.35 mV at ss_cold and 1.16 mV at ss_hot in the near-threshold runs,
-       and 0.67 mV at x_ss_hot_1v32 in the stage testbench.
+     - Not fixed: 4.35 mV at ss_cold and 1.16 mV at ss_hot in the
+       near-threshold runs, and 0.67 mV at x_ss_hot_1v32 in the stage
+       testbench. A near-threshold conversion that follows a zero residue
+       settles (0.25 mV). The first one starts with the next stage's
+       capacitors empty and HB unsettled, and debug variants that changed
+       either left 1.8 mV to 3.8 mV, which points at the ringamp's speed
+       at 1.08 V and -40 C rather than at one starting state.
      - ``make decision-near``, note Ringing of the first amplify after
        power-up
    * - 28
@@ -313,9 +318,40 @@ command that made it.
      - ``make crossed``, doc/runs/crossed.rst
    * - 29
      - After the sub-ADC's switched-capacitor front end and decision latches
-       a stage run takes 184 to 197 CPU s, over the 2 CPU minute budget,
-       and the continuous integration 1911 s on 8 cores.
+       a stage run takes 164 to 166 CPU s at tt, 116 s at ss_cold and up to
+       138 s at ff_cold, over the 2 CPU minute budget, and the continuous
+       integration took 1911 s on 8 cores. The front end added 121
+       transistors (509 to 630) and 14 % more iterations, and device
+       evaluation is 88 % of the time.
      - lesser
-     - Not fixed yet (note Stage run over its CPU budget), and listed on
-       signoff/pending.
-     - CI run time printed by .ci/run; stage run time in the README
+     - VDD is a DC source in the testbenches without ripple, which removes
+       the breakpoints of a zero-amplitude pulse (3 % fewer iterations, 4 %
+       to 8 % less CPU time). Three attempts did not reach the budget: the
+       sub-ADC's input switches on the MDAC's bootstrapped gates moved the
+       residue by up to 0.15 mV, and removing the hold latches and the
+       fallback chain outright would still leave 0.82 of the time (notes
+       Stage run over its CPU budget and Sub-ADC input switches on the
+       MDAC's input gates). Listed on signoff/pending.
+     - ``make cpu-time``; CI run time printed by .ci/run
+   * - 30
+     - An input 0.02 mV from the high threshold at ss_cold is decided last,
+       amplify starts 3.09 ns after CLK, and the output ripple is 0.98 mV
+       against 1 mV (1.32 mV with the zero-amplitude VDD pulse, which
+       changes only the time steps).
+     - serious
+     - Not fixed. The slowest decision leaves the ringamp 0.29 ns less to
+       settle, and the ringamp at 1.08 V and -40 C has no margin for it
+       (note Output ripple of a decision at the threshold).
+     - ``make decision-near``, doc/runs/decision.rst
+   * - 31
+     - The kit's MOS model does not scale a single finger's current with
+       width above about 10 um: a 20 um PMOS in one finger carries half the
+       current per micrometre of a 10 um one, a 20 um NMOS 17 % more. The
+       stage has single-finger devices of 11 um to 24 um in dzbias, the
+       ringamp tail, the phase generator's drivers and the sub-ADC's
+       reference switches.
+     - lesser
+     - Not fixed yet. The core's devices get the fingers they are drawn
+       with when the core is laid out, and the rest are listed on
+       signoff/pending (note Wide devices drawn as one finger).
+     - ``make finger-width``

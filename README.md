@@ -42,7 +42,7 @@ Every figure below comes from the schematic: no layout is drawn yet, and the rea
 
 The planted fault `subadc_taps_swapped` (the reference units of the high comparator sample their references on the wrong sides, so DH switches at −125 mV instead of +125 mV; a patch applied to a copy) fails function_typical in the same run, as it must.
 
-Run time: one stage run at 40 MS/s takes 197 CPU s at tt and 184 CPU s at ss_cold (ngspice user time of the stage deck of that run, rerun by itself while two to four other simulations ran on the 8-core machine, 2026-12-21), over the budget of 2 CPU minutes; this is on signoff/pending. The whole of `.ci/run` took 1911 s on 8 cores on that clean clone, with two design-run simulations sharing the machine for part of it.
+Run time: one stage run at 40 MS/s takes 164 to 166 CPU s at tt and 116 CPU s at ss_cold (`make cpu-time`, ngspice user time of the stage deck rerun by itself, 2026-12-21; 21291 Newton iterations and 4784 accepted time points at tt), over the budget of 2 CPU minutes; this is on signoff/pending. The same deck varies by about 30 % with the load on the machine. The whole of `.ci/run` took 1575 s on 8 cores on a clean clone of commit eb58340, with nothing else running.
 
 ## 3. Set-up
 
