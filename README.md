@@ -17,18 +17,18 @@ KEDRING is the first residue stage of a pipelined ADC on IHP SG13G2. It samples 
 
 ## 2. Results
 
-Every figure below comes from the schematic: no layout is drawn yet, and the real-number model is not built yet. They are from `make test` (which runs `signoff run signoff/kedring.toml`) in `.ci/run` on a clean clone on 2026-12-21 (commit 0fc9d7e), at the five corners of the specification (tt; ss at 1.08 V and -40 C or 85 C; ff at 1.32 V and -40 C or 85 C), with every analog block as transistors and the controller as kit gates. That run ended SIGNOFF OPEN: every row that it could measure was met, apart from the two stretch rows, which gate nothing, and the rest are on signoff/pending.
+Every figure below comes from the schematic: no layout is drawn yet, and the real-number model is not built yet. They are from `make test` (which runs `signoff run signoff/kedring.toml`) in `.ci/run` on a clean clone on 2026-12-21 (commit 7572dde), at the five corners of the specification (tt; ss at 1.08 V and -40 C or 85 C; ff at 1.32 V and -40 C or 85 C), with every analog block as transistors and the controller as kit gates. That run ended SIGNOFF OPEN: every row that it could measure was met, apart from the two stretch rows, which gate nothing, and the rest are on signoff/pending.
 
 | Row | Limit | At tt | Worst | Where | Status |
 |---|---|---|---|---|---|
 | Failed conversions, typical corner (function_typical) | 0 | 0 | 0 | tt | met at tt |
 | Failed conversions, every corner (function) | 0 | 0 | 0 | all five | met at tt and every corner |
-| Residue error, 40 MS/s, common offset removed | ≤ 4 mV | 0.57 mV | 1.94 mV | ss_cold | met at tt and every corner |
-| Residue error, ten mismatch samples | ≤ 4 mV | 1.00 mV | 1.00 mV | tt, sample 8 | met at tt |
+| Residue error, 40 MS/s, common offset removed | ≤ 4 mV | 0.57 mV | 1.92 mV | ss_cold | met at tt and every corner |
+| Residue error, ten mismatch samples | ≤ 4 mV | 0.96 mV | 0.96 mV | tt, sample 8 | met at tt |
 | Residue error with 40 mV pp ripple on VDD, four ripple phases | ≤ 5 mV | 0.64 mV | 2.34 mV | ss_cold | met at tt and every corner |
-| Differential output ripple, last 2 ns of amplify | ≤ 1 mV | 0.44 mV | 0.47 mV | ss_cold | met at tt and every corner |
-| Residue error, stretch | ≤ 1.5 mV | 0.57 mV | 1.94 mV | ss_cold | missed at ss_cold (stretch row, gates nothing) |
-| Residue error at 60 MS/s, stretch | ≤ 4 mV | 2.15 mV | 9.30 mV | ss_cold | missed (stretch row, gates nothing) |
+| Differential output ripple, last 2 ns of amplify | ≤ 1 mV | 0.46 mV | 0.56 mV | ss_cold | met at tt and every corner |
+| Residue error, stretch | ≤ 1.5 mV | 0.57 mV | 1.92 mV | ss_cold | missed at ss_cold (stretch row, gates nothing); seven recorded attempts, note Dead zone too wide at the slow corners |
+| Residue error at 60 MS/s, stretch | ≤ 4 mV | 2.03 mV | 9.58 mV | ss_cold | missed (stretch row, gates nothing) |
 | Wake-up, EN to first good residue | ≤ 3 periods | 2.49 | 2.49 | ss_hot | met at tt and every corner |
 | Start-up, inner nodes at either rail | ≤ 3 periods | 2.49 | 2.49 | ss_hot | met at tt and every corner |
 | Power-down current, VDD and VDDD | ≤ 3 µA | | 1.15 µA | ff_hot | met (set at ff_hot only) |
@@ -42,7 +42,7 @@ Every figure below comes from the schematic: no layout is drawn yet, and the rea
 
 The planted fault `subadc_taps_swapped` (the reference units of the high comparator sample their references on the wrong sides, so DH switches at −125 mV instead of +125 mV; a patch applied to a copy) fails function_typical in the same run, as it must.
 
-Run time: one stage run at 40 MS/s takes 164 to 166 CPU s at tt and 116 CPU s at ss_cold (`make cpu-time`, ngspice user time of the stage deck rerun by itself, 2026-12-21; 21291 Newton iterations and 4784 accepted time points at tt), over the budget of 2 CPU minutes; this is on signoff/pending. The same deck varies by about 30 % with the load on the machine. The whole of `.ci/run` took 1575 s on 8 cores on a clean clone of commit eb58340, with nothing else running.
+Run time: one stage run at 40 MS/s takes 164 to 166 CPU s at tt and 116 CPU s at ss_cold (`make cpu-time`, ngspice user time of the stage deck rerun by itself, 2026-12-21; 21291 Newton iterations and 4784 accepted time points at tt), over the budget of 2 CPU minutes; this is on signoff/pending. The same deck varies by about 30 % with the load on the machine. The whole of `.ci/run` took 1418 s on 8 cores on that clean clone, with nothing else running.
 
 ## 3. Set-up
 
