@@ -12,6 +12,9 @@ LIBERTY   := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 KIT_SPICE := $(STDCELL)/spice/sg13g2_stdcell.spice
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# ngspice outside signoff, with the kit's start-up file and its OSDI models
+KIT_NGSPICE := env SPICE_USERINIT_DIR=$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice PDK=ihp-sg13g2 ngspice
+
 # Yosys's abc hangs where TMPDIR is long and TERM is unset.
 export TMPDIR := /tmp
 

@@ -6,7 +6,6 @@
 
 CPU_OUT     ?= build/design/cpu
 CPU_CORNERS ?= tt ss_cold
-CPU_KIT     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 
 .PHONY: cpu-time
 
@@ -27,11 +26,9 @@ $(CPU_OUT)/%/cpu.txt: build/pmc/pmc.spice
 	signoff sim signoff/kedring.toml stage --corner $* --samples 0 --at fclk=40e6 \
 		--out $(@D)/sim -j 1 > $(@D).sim.log 2>&1
 	mkdir -p $(@D)/rerun
-	cp $(@D)/sim/spec/stage/$*_fclk_*/run.sp $(@D)/sim/spec/stage/$*_fclk_*/cells.spice \
-		$(CPU_KIT) $(@D)/rerun/
+	cp $(@D)/sim/spec/stage/$*_fclk_*/run.sp $(@D)/sim/spec/stage/$*_fclk_*/cells.spice $(@D)/rerun/
 	sed -i 's/^tran .*/&\nrusage all/' $(@D)/rerun/run.sp
-	cd $(@D)/rerun && PDK=ihp-sg13g2 /usr/bin/time -f "cpu_s = %U" -o cpu.txt \
-		ngspice -b run.sp > ngspice.log 2>&1
+	cd $(@D)/rerun && /usr/bin/time -f "cpu_s = %U" -o cpu.txt $(KIT_NGSPICE) -b run.sp > ngspice.log 2>&1
 	grep -E "^(Total iterations|Accepted timepoints|Rejected timepoints|Matrix load time)" \
 		$(@D)/rerun/ngspice.log >> $(@D)/rerun/cpu.txt
 	mv $(@D)/rerun/cpu.txt $@

@@ -8,6 +8,5 @@ FINGER_OUT ?= build/design/finger
 
 finger-width:
 	mkdir -p $(FINGER_OUT)
-	cd $(FINGER_OUT) && SPICE_USERINIT_DIR=$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice PDK=ihp-sg13g2 \
-		ngspice -b $(CURDIR)/design/finger_width.sp > finger_width.log 2>&1
+	cd $(FINGER_OUT) && $(KIT_NGSPICE) -b $(CURDIR)/design/finger_width.sp > finger_width.log 2>&1
 	grep -E '^[np][0-9] = ' $(FINGER_OUT)/finger_width.log
