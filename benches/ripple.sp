@@ -29,7 +29,7 @@ while run <= 4
   reset
   * The powered-down stage has no operating point that ngspice finds at ss_cold,
   * so every node starts at 0 V as the supplies come up, EN still low.
-  tran 20p $&p_stop 0 100p uic
+  tran 20p $&p_stop_nine 0 100p uic
 
   let vins = vector(9)
   let vins[0] = p_v1

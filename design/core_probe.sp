@@ -27,7 +27,7 @@ save i(vvdd)
 * so every node starts at 0 V as the supplies come up, EN still low.
 tran 20p $&p_stop 0 100p uic
 
-let vins = vector(9)
+let vins = vector(12)
 let vins[0] = p_v1
 let vins[1] = p_v2
 let vins[2] = p_v3
@@ -37,6 +37,9 @@ let vins[5] = p_v6
 let vins[6] = p_v7
 let vins[7] = p_v8
 let vins[8] = p_v9
+let vins[9] = p_v10
+let vins[10] = p_v11
+let vins[11] = p_v12
 let vdiff = v(outp) - v(outm)
 let vcom = (v(outp) + v(outm)) / 2
 
@@ -49,7 +52,7 @@ echo "$&p_vdd,$&p_vddd,$&valid_early" >> wake.csv
 * Residue at each fall of SAMPLE_NEXT
 echo "run,index,vin,vref,vcm,residue,cm,dh,dl,valid,ripple" > conversions.csv
 let index = 1
-while index <= 9
+while index <= 12
   meas tran t_read when v(sample_next)=$&p_half fall=$&index
   let t_window = t_read - 2n
   meas tran residue find vdiff at=$&t_read

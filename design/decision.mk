@@ -12,13 +12,17 @@ comma            := ,
 space            := $(empty) $(empty)
 DECISION_LIST     = $(subst $(space),$(comma),$(strip $(DECISION_CORNERS)))
 
+# Each sweep's table is kept when a later target is what was asked for
+.PRECIOUS: $(DECISION_OUT)/%.csv
+
 # Search ranges of the first run, 25 mV either side of the ideal thresholds.
 # A threshold outside them stops its sweep with an error.
 DECISION_RANGE   ?= --high 0.1 0.15 --low -0.15 -0.1
 
-.PHONY: decision decision-thresholds decision-common-mode decision-near decision-amplify
+.PHONY: decision decision-thresholds decision-common-mode decision-near decision-amplify \
+	decision-step
 
-decision: decision-thresholds decision-common-mode decision-near decision-amplify
+decision: decision-thresholds decision-common-mode decision-near decision-amplify decision-step
 
 # -----------------------------------------------------------------------------
 # In-stage thresholds
@@ -60,6 +64,24 @@ $(DECISION_OUT)/near_%/near.csv: $(DECISION_OUT)/threshold_%/thresholds.csv
 decision-amplify: $(foreach corner,$(DECISION_NEAR),$(DECISION_OUT)/amplify_$(corner)/amplify.csv)
 
 $(DECISION_OUT)/amplify_%/amplify.csv: $(DECISION_OUT)/near_%/near.csv
+	$(DECISION_SWEEP) amplify --corner $* --near $(<D) --out $(@D)
+
+# -----------------------------------------------------------------------------
+# Near-threshold conversions after a large step
+# -----------------------------------------------------------------------------
+# Each threshold bisected to 2 uV with every input after a step of -0.4 V
+# (low) or +0.4 V (high), then inputs at and outside the final bracket after
+# the same step, and the amplify probe of those runs
+
+DECISION_STEP_JOBS ?= 4
+
+decision-step: $(foreach corner,$(DECISION_NEAR),$(DECISION_OUT)/step_amplify_$(corner)/amplify.csv)
+
+$(DECISION_OUT)/step_%/step.csv: $(DECISION_OUT)/threshold_%/thresholds.csv
+	$(DECISION_SWEEP) step --corner $* --thresholds $< --out $(@D) \
+		--tolerance 0.002 --max-runs 10 --jobs $(DECISION_STEP_JOBS)
+
+$(DECISION_OUT)/step_amplify_%/amplify.csv: $(DECISION_OUT)/step_%/step.csv
 	$(DECISION_SWEEP) amplify --corner $* --near $(<D) --out $(@D)
 
 # -----------------------------------------------------------------------------

@@ -10,14 +10,20 @@ threshold  bisects both comparator thresholds with runs of nine inputs,
 near       runs inputs a fraction of a millivolt on either side of each
            threshold and writes the ripple and the residue error against the
            decision taken for every conversion (near.csv).
-amplify    reruns the decks of a near sweep with the sub-DAC decisions (DHS,
-           DLS), READYB and PA saved, and writes for every conversion when
-           amplify started and how far DHS and DLS moved during it
-           (amplify.csv).
+step       bisects each threshold again with every input following a large
+           step (-0.4 V before the low threshold, +0.4 V before the high one),
+           then runs inputs at and just outside the final bracket after the
+           same step, and writes the ripple of each (step.csv). A decision
+           at the threshold comes late and takes the residue across 0.55 V.
+amplify    reruns the decks of a near or step sweep with the sub-DAC
+           decisions (DHS, DLS), READYB and PA saved, and writes for every
+           conversion when amplify started and how far DHS and DLS moved
+           during it (amplify.csv).
 
 Each run is `signoff sim CONFIG stage` at one corner with fclk at 40 MS/s, so
-the stretch variant is not run. The decision of a conversion is read from DH
-and DL at the fall of SAMPLE_NEXT.
+the stretch variant is not run. The sweep sets the nine inputs, and the stage
+testbench's range-end conversions follow them. The decision of a conversion
+is read from DH and DL at the fall of SAMPLE_NEXT.
 """
 
 import argparse
@@ -25,6 +31,7 @@ import csv
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
@@ -48,6 +55,14 @@ AMPLIFY_COLUMNS = ("corner", "run", "index", "vin", "ps_ns", "latch_ns", "enable
 # A sub-DAC decision that moves by more than a tenth of VDD while PA is high
 # counts as switched.
 SWITCHED = 0.1
+# Step runs: the input before each near-threshold input, the first bracket
+# either side of the threshold of a threshold sweep, and the final inputs
+# outwards from each end of the last bracket.
+STEP_INPUTS = {LOW: -0.4, HIGH: 0.4}
+STEP_SPAN = 0.5e-3
+STEP_OFFSETS = (0.0, 5e-6, 20e-6, 100e-6)
+STEP_COLUMNS = ("corner", "incm", "comparator", "step_v", "vin", "from_threshold_uv", "decision",
+                "residue_v", "ripple_mv")
 
 
 # -----------------------------------------------------------------------------
@@ -172,6 +187,56 @@ def near_rows(points, thresholds, rows, vdd):
     return result
 
 
+def step_inputs(points):
+    """Nine inputs with each (comparator, vin) point after its step input; spare slots take a step input."""
+    inputs = []
+    for name, vin in points:
+        inputs += [STEP_INPUTS[name], on_grid(vin)]
+    if len(inputs) > SLOTS:
+        raise BadInput(f"{len(points)} step points do not fit in {SLOTS} slots")
+    return inputs + [STEP_INPUTS[LOW]] * (SLOTS - len(inputs))
+
+
+def step_points(rows, points):
+    """The conversions of the points of a step run, each after its step input."""
+    if len(rows) < 2 * len(points):
+        raise BadInput(f"{len(rows)} conversions for {len(points)} step points")
+    found = []
+    for number, (name, vin) in enumerate(points):
+        before, conversion = rows[2 * number], rows[2 * number + 1]
+        if abs(before["vin"] - STEP_INPUTS[name]) > READ_BACK or abs(conversion["vin"] - on_grid(vin)) > READ_BACK:
+            raise BadInput(f"conversion {int(conversion['index'])} at {conversion['vin']} V after "
+                           f"{before['vin']} V, expected {on_grid(vin)} V after {STEP_INPUTS[name]} V")
+        found.append(conversion)
+    return found
+
+
+def step_confirmed(points, found):
+    """The first step run takes each bracket's edges, so each comparator must give both outputs there."""
+    for name, column in ((HIGH, 1), (LOW, 2)):
+        outputs = {result[column] for (aim, _), result in zip(points, found) if aim == name}
+        if outputs != {0, 1}:
+            raise BadInput(f"the {name} comparator gave only {outputs} at the edges of its bracket, "
+                           f"so its threshold after the step lies outside it")
+
+
+def step_search_points(brackets):
+    """Two inputs a third and two thirds across each bracket, low and high interleaved."""
+    low = spread(brackets[LOW], 2, False)
+    high = spread(brackets[HIGH], 2, False)
+    return [(LOW, low[0]), (HIGH, high[0]), (LOW, low[1]), (HIGH, high[1])]
+
+
+def step_final_points(brackets):
+    """Each end of each final bracket, and the offsets outwards from it, four to a run."""
+    points = []
+    for name in (LOW, HIGH):
+        below, above = brackets[name]
+        points += [(name, below - offset) for offset in STEP_OFFSETS]
+        points += [(name, above + offset) for offset in STEP_OFFSETS]
+    return [points[start:start + 4] for start in range(0, len(points), 4)]
+
+
 # -----------------------------------------------------------------------------
 # Stage runs
 # -----------------------------------------------------------------------------
@@ -191,8 +256,9 @@ def stage_run(args, folder, inputs):
         raise BadInput(f"{folder}: {len(found)} conversion files, expected 1")
     rows = stage_post.read_rows(found[0], stage_post.COLUMNS)
     wake = stage_post.read_rows(found[0].with_name("wake.csv"), stage_post.WAKE_COLUMNS)
-    if len(rows) != SLOTS or len(wake) != 1:
+    if len(rows) != stage_post.STAGE_CONVERSIONS or len(wake) != 1:
         raise BadInput(f"{found[0]}: {len(rows)} conversions and {len(wake)} supply rows")
+    rows = rows[:SLOTS]
     for row, vin in zip(rows, inputs):
         if abs(row["vin"] - vin) > READ_BACK:
             raise BadInput(f"{found[0]}: conversion {int(row['index'])} at {row['vin']} V, asked {vin} V")
@@ -283,6 +349,60 @@ def near_threshold(args):
     return 0
 
 
+def step_threshold(args):
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    centres = read_thresholds(args.thresholds, args.corner, args.incm)
+    brackets = {name: (centre - STEP_SPAN, centre + STEP_SPAN) for name, centre in centres.items()}
+    ordered = {HIGH: True, LOW: True}
+    step = 0
+    with (out / "steps.csv").open("w", newline="") as handle:
+        steps = csv.writer(handle)
+        steps.writerow(("step", "aim", "vin", "dh", "dl"))
+        while any(ordered[name] and brackets[name][1] - brackets[name][0] > args.tolerance * 1e-3
+                  for name in (HIGH, LOW)):
+            if step == args.max_runs:
+                raise BadInput(f"not within {args.tolerance} mV after {step} runs: {brackets}")
+            if step == 0:
+                points = [(name, edge) for name in (LOW, HIGH) for edge in brackets[name]]
+            else:
+                points = step_search_points(brackets)
+            rows, vdd = stage_run(args, out / f"search{step + 1}", step_inputs(points))
+            found = decisions(step_points(rows, points), vdd)
+            for (aim, _), (vin, high, low) in zip(points, found):
+                steps.writerow((step + 1, aim, f"{vin:.6f}", high, low))
+            handle.flush()
+            if step == 0:
+                step_confirmed(points, found)
+            fresh, flags = update(brackets, found)
+            for name in (HIGH, LOW):
+                if ordered[name]:
+                    brackets[name], ordered[name] = fresh[name], flags[name]
+            step += 1
+
+    runs = step_final_points(brackets)
+    folders = [out / f"run{number}" for number in range(1, len(runs) + 1)]
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        results = list(pool.map(lambda job: stage_run(args, job[0], step_inputs(job[1])), zip(folders, runs)))
+    table = []
+    for points, (rows, vdd) in zip(runs, results):
+        conversions = step_points(rows, points)
+        for (name, _), conversion, (vin, high, low) in zip(points, conversions, decisions(conversions, vdd)):
+            middle = sum(brackets[name]) / 2
+            table.append({"corner": args.corner, "incm": args.incm, "comparator": name,
+                          "step_v": STEP_INPUTS[name], "vin": f"{vin:.6f}",
+                          "from_threshold_uv": f"{(vin - middle) * 1e6:.1f}", "decision": high + low - 1,
+                          "residue_v": f"{conversion['residue']:.5f}",
+                          "ripple_mv": f"{conversion['ripple'] * 1e3:.4g}"})
+    write_csv(out / "step.csv", STEP_COLUMNS, table)
+    for name in (LOW, HIGH):
+        below, above = brackets[name]
+        print(f"threshold_{name}_after_step_mv = {(below + above) / 2 * 1e3:.4f}")
+    print(f"ripple_mv = {max(float(row['ripple_mv']) for row in table):.4g}")
+    print(f"over_1mv = {sum(float(row['ripple_mv']) > 1 for row in table)}")
+    return 0
+
+
 # -----------------------------------------------------------------------------
 # Amplify probe
 # -----------------------------------------------------------------------------
@@ -294,7 +414,7 @@ PROBE_SAVE = (" v(clk) v(xdut.ps) v(xdut.latch) v(xdut.xsubadc.eni) v(xdut.pa) v
 PROBE_LOOP = f"""
 echo "{','.join(PROBE_COLUMNS)}" > probe.csv
 let index = 1
-while index <= 9
+while index <= {stage_post.STAGE_CONVERSIONS}
   let t_read = -1
   let t_clk = -1
   let t_ps = -1
@@ -403,7 +523,7 @@ def amplify_probe(args):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    parser.add_argument("mode", choices=("threshold", "near", "amplify"))
+    parser.add_argument("mode", choices=("threshold", "near", "step", "amplify"))
     parser.add_argument("--corner", required=True)
     parser.add_argument("--out", required=True, help="folder of this sweep's runs")
     parser.add_argument("--incm", type=float, default=0.0, help="input common mode against VCM, V")
@@ -414,7 +534,8 @@ def main(argv=None):
     parser.add_argument("--high", type=float, nargs=2, default=SEARCH[HIGH], help="search range, V")
     parser.add_argument("--low", type=float, nargs=2, default=SEARCH[LOW], help="search range, V")
     parser.add_argument("--thresholds", help="thresholds.csv of a threshold sweep, for near")
-    parser.add_argument("--near", help="folder of a near sweep, for amplify")
+    parser.add_argument("--near", help="folder of a near or step sweep, for amplify")
+    parser.add_argument("--jobs", type=int, default=1, help="final step runs at a time")
     args = parser.parse_args(argv)
     try:
         if args.mode == "threshold":
@@ -424,7 +545,9 @@ def main(argv=None):
                 raise BadInput("amplify needs --near")
             return amplify_probe(args)
         if not args.thresholds:
-            raise BadInput("near needs --thresholds")
+            raise BadInput(f"{args.mode} needs --thresholds")
+        if args.mode == "step":
+            return step_threshold(args)
         return near_threshold(args)
     except BadInput as error:
         print(f"decision_sweep: error: {error}", file=sys.stderr)

@@ -4,7 +4,8 @@
 # make range-edges CORNER=ss_cold    the two end inputs moved to +-EDGE V
 # make range-corners                 ends at +-0.5 V at the five corners
 # Two simulations at a time. Each run keeps the other seven inputs of the
-# stage testbench, so its offset is the mean of nine errors as in the row.
+# stage testbench, so its offset is the mean of nine errors as in the row,
+# and moves the three range-end conversions after them to the same edge.
 # Results are recorded in doc/runs/range.rst.
 
 RANGE_OUT     ?= build/design/range
@@ -16,7 +17,8 @@ RANGE_CORNERS ?= tt ss_cold ss_hot ff_cold ff_hot
 range-edges: all
 	printf '%s\n' $(RANGE_EDGES) | xargs -P 2 -I{} sh -c \
 		'signoff sim signoff/kedring.toml stage --corner $(CORNER) --samples 0 -j 1 \
-		--at fclk=40e6 --at v2=-{} --at v5={} --out $(RANGE_OUT)/$(CORNER)_{} > /dev/null || true'
+		--at fclk=40e6 --at v2=-{} --at v5={} --at v10={} --at v11=-{} --at v12={} \
+		--out $(RANGE_OUT)/$(CORNER)_{} > /dev/null || true'
 	@status=0; for edge in $(RANGE_EDGES); do \
 		echo "== $(CORNER), inputs at +-$$edge V"; \
 		$(PYTHON) design/range_edges.py $(RANGE_OUT)/$(CORNER)_$$edge/spec/stage/*/ || status=1; \

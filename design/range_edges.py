@@ -4,9 +4,10 @@
 # =============================================================================
 """Print the error of every conversion of a stage run, common offset removed.
 
-The offset is the mean of the run's errors, as in the stage figures. The
-conversions with the largest ideal residue of each sign are the edge of the
-range, and their errors are printed again as edge_pos_mv and edge_neg_mv.
+The offset is the mean of the errors of the nine inputs, as in the stage
+figures. The conversions with the largest ideal residue of each sign are the
+edge of the range, and their errors are printed again as edge_pos_mv and
+edge_neg_mv.
 """
 
 import sys
@@ -19,8 +20,8 @@ from stage_post import BadInput  # noqa: E402
 
 def conversion_errors(rows, vdd):
     """(index, vin, decision, ideal residue, error) for each conversion, offset removed."""
-    if len(rows) != stage_post.CONVERSIONS:
-        raise BadInput(f"{len(rows)} conversions, expected {stage_post.CONVERSIONS}")
+    if len(rows) != stage_post.STAGE_CONVERSIONS:
+        raise BadInput(f"{len(rows)} conversions, expected {stage_post.STAGE_CONVERSIONS}")
     table = []
     for row in rows:
         high, low = stage_post.level(row["dh"], vdd), stage_post.level(row["dl"], vdd)
@@ -29,7 +30,8 @@ def conversion_errors(rows, vdd):
         decision = high + low - 1
         ideal = 2 * row["vin"] - decision * row["vref"]
         table.append([int(row["index"]), row["vin"], decision, ideal, row["residue"] - ideal])
-    offset = sum(entry[4] for entry in table) / len(table)
+    nine = [entry[4] for entry in table if entry[0] <= stage_post.NINE]
+    offset = sum(nine) / len(nine)
     for entry in table:
         entry[4] -= offset
     return [tuple(entry) for entry in table], offset

@@ -5,12 +5,17 @@
 """Read the conversions that benches/stage.sp wrote and print the stage figures.
 
 The error of each conversion is taken against 2*Vin - D*Vref for the decision
-actually taken, with Vin and Vref the ideal source values. The common offset is
-the mean of a run's nine errors and is removed before the worst is taken. A deck
-may hold several runs (the supply-ripple bench runs one for each ripple phase),
-and the figures are then the worst over the runs.
+actually taken, with Vin and Vref the ideal source values. The first nine
+conversions of a run are the nine inputs of the residue-error rows: the common
+offset is the mean of their errors, and error_mv is their worst once it is
+removed. Conversions after the nine (the ends of the range in the stage
+testbench) count for failures and ripple, and their worst error against the
+same offset is range_error_mv. A deck may hold several runs (the supply-ripple
+bench runs one for each ripple phase), and the figures are then the worst over
+the runs.
 """
 
+import argparse
 import csv
 import math
 import os
@@ -19,7 +24,8 @@ from pathlib import Path
 
 COLUMNS = ("run", "index", "vin", "vref", "vcm", "residue", "cm", "dh", "dl", "valid", "ripple")
 WAKE_COLUMNS = ("vdd", "vddd", "valid_early")
-CONVERSIONS = 9
+NINE = 9
+STAGE_CONVERSIONS = 12  # the stage testbench: the nine inputs, then three range ends
 ERROR_LIMIT = 4e-3
 CM_LIMIT = 50e-3
 
@@ -66,11 +72,14 @@ def ideal_decision(vin, vref):
     return 0
 
 
-def figures(rows, wake):
-    if len(rows) != CONVERSIONS:
-        raise BadInput(f"{len(rows)} conversions, expected {CONVERSIONS}")
-    if sorted(int(row["index"]) for row in rows) != list(range(1, CONVERSIONS + 1)):
-        raise BadInput("conversion indices are not 1 to 9")
+def figures(rows, wake, conversions=NINE):
+    if conversions < NINE:
+        raise BadInput(f"{conversions} conversions asked for, at least {NINE} needed")
+    if len(rows) != conversions:
+        raise BadInput(f"{len(rows)} conversions, expected {conversions}")
+    rows = sorted(rows, key=lambda row: row["index"])
+    if [int(row["index"]) for row in rows] != list(range(1, conversions + 1)):
+        raise BadInput(f"conversion indices are not 1 to {conversions}")
     vdd, vddd = wake["vdd"], wake["vddd"]
     if not 0.5 < vdd < 2 or not 0.5 < vddd < 2:
         raise BadInput(f"supplies {vdd} V and {vddd} V are not plausible")
@@ -83,9 +92,10 @@ def figures(rows, wake):
     # An undecided conversion is a failure, and is kept out of the offset.
     errors = {index: row["residue"] - (2 * row["vin"] - decision * row["vref"])
               for index, (row, decision) in enumerate(zip(rows, decisions)) if decision is not None}
-    if not errors:
-        raise BadInput("no conversion has a clear decision")
-    offset = sum(errors.values()) / len(errors)
+    nine = {index: error for index, error in errors.items() if index < NINE}
+    if not nine:
+        raise BadInput("none of the nine inputs has a clear decision")
+    offset = sum(nine.values()) / len(nine)
 
     failures = level(wake["valid_early"], vddd) != 0
     for index, (row, decision) in enumerate(zip(rows, decisions)):
@@ -95,37 +105,51 @@ def figures(rows, wake):
         invalid = level(row["valid"], vddd) != 1
         failures += wrong or inaccurate or off_cm or invalid
 
-    return {
+    result = {
         "failures": int(failures),
-        "error_mv": 1e3 * max(abs(error - offset) for error in errors.values()),
+        "error_mv": 1e3 * max(abs(error - offset) for error in nine.values()),
         "offset_mv": 1e3 * offset,
         "ripple_mv": 1e3 * max(row["ripple"] for row in rows),
     }
+    if conversions > NINE:
+        # An undecided range end has no error, and is already a failure.
+        ends = [abs(error - offset) for index, error in errors.items() if index >= NINE]
+        if not ends:
+            raise BadInput("no conversion after the nine inputs has a clear decision")
+        result["range_error_mv"] = 1e3 * max(ends)
+    return result
 
 
-def combined(rows, wake):
+def combined(rows, wake, conversions=NINE):
     """The figures of every run, worst first: failures add up, the rest take the largest magnitude."""
     runs = {}
     for row in rows:
         runs.setdefault(int(row["run"]), []).append(row)
-    results = [figures(part, wake) for _, part in sorted(runs.items())]
-    return {
+    results = [figures(part, wake, conversions) for _, part in sorted(runs.items())]
+    worst = {
         "failures": sum(result["failures"] for result in results),
         "error_mv": max(result["error_mv"] for result in results),
         "offset_mv": max((result["offset_mv"] for result in results), key=abs),
         "ripple_mv": max(result["ripple_mv"] for result in results),
     }
+    if conversions > NINE:
+        worst["range_error_mv"] = max(result["range_error_mv"] for result in results)
+    return worst
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = Path(argv[0] if argv else os.environ.get("SIGNOFF_DIR", "."))
+    parser = argparse.ArgumentParser(description="Residue figures of the stage testbench")
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--conversions", type=int, default=NINE,
+                        help="conversions in each run: the nine inputs and any range ends after them")
+    args = parser.parse_args(sys.argv[1:] if argv is None else argv)
+    folder = Path(args.folder)
     try:
         rows = read_rows(folder / "conversions.csv", COLUMNS)
         wake = read_rows(folder / "wake.csv", WAKE_COLUMNS)
         if len(wake) != 1:
             raise BadInput(f"{folder / 'wake.csv'}: {len(wake)} rows, expected 1")
-        result = combined(rows, wake[0])
+        result = combined(rows, wake[0], args.conversions)
     except BadInput as error:
         print(f"stage_post: error: {error}", file=sys.stderr)
         return 1

@@ -291,3 +291,99 @@ def test_enable_edge_missing_fails():
 def test_amplify_with_missing_rows_fails():
     with pytest.raises(sweep.BadInput):
         sweep.amplify_rows([probe_entry(1)], [row(1, 0.125, 1, 1), row(2, 0.125, 1, 1)], VDD)
+
+
+# -----------------------------------------------------------------------------
+# Near-threshold conversions after a large step
+# -----------------------------------------------------------------------------
+
+def test_step_inputs_put_each_point_after_its_step():
+    points = [(sweep.LOW, -0.1241), (sweep.HIGH, 0.1252), (sweep.LOW, -0.1243)]
+    inputs = sweep.step_inputs(points)
+    assert inputs[:6] == pytest.approx([-0.4, -0.1241, 0.4, 0.1252, -0.4, -0.1243], abs=1e-12)
+    assert inputs[6:] == [-0.4] * 3 and len(inputs) == sweep.SLOTS
+
+
+def test_step_inputs_over_the_slots_fail():
+    with pytest.raises(sweep.BadInput):
+        sweep.step_inputs([(sweep.LOW, -0.124)] * 5)
+
+
+def test_step_conversion_without_its_step_fails():
+    points = [(sweep.LOW, -0.1241), (sweep.HIGH, 0.1252)]
+    rows = stage(sweep.step_inputs(points))
+    assert [conversion["vin"] for conversion in sweep.step_points(rows, points)] == [-0.1241, 0.1252]
+    rows[2]["vin"] = -0.4
+    with pytest.raises(sweep.BadInput):
+        sweep.step_points(rows, points)
+
+
+def test_step_final_points_lie_outside_each_bracket():
+    runs = sweep.step_final_points({sweep.LOW: (-0.124212, -0.124210), sweep.HIGH: (0.124100, 0.124102)})
+    points = [point for run in runs for point in run]
+    assert len(points) == 16 and all(len(run) == 4 for run in runs)
+    low = sorted(vin for name, vin in points if name == sweep.LOW)
+    assert low[0] == pytest.approx(-0.124212 - 100e-6) and low[-1] == pytest.approx(-0.124210 + 100e-6)
+    assert sum(-0.124212 < vin < -0.124210 for vin in low) == 0
+
+
+def step_stage(high_true, low_true, ripples):
+    """An ideal stage whose ripple after a step follows the distance from the threshold."""
+    def run(args, folder, inputs):
+        rows = stage(inputs, high_true, low_true)
+        for entry in rows:
+            distance = min(abs(entry["vin"] - high_true), abs(entry["vin"] - low_true))
+            entry["ripple"] = ripples(distance)
+        return rows, VDD
+    return run
+
+
+def run_step(tmp_path, monkeypatch, ripples, high=0.1241234, low=-0.1240567, centres=(124.0, -124.0)):
+    thresholds = tmp_path / "thresholds.csv"
+    sweep.write_csv(thresholds, sweep.THRESHOLD_COLUMNS, [
+        {"corner": "ss_cold", "incm": 0.0, "comparator": name, "below_mv": 0, "above_mv": 0,
+         "threshold_mv": centre, "ordered": "yes", "runs": 1}
+        for name, centre in zip((sweep.HIGH, sweep.LOW), centres)])
+    monkeypatch.setattr(sweep, "stage_run", step_stage(high, low, ripples))
+    out = tmp_path / "step"
+    status = sweep.main(["step", "--corner", "ss_cold", "--thresholds", str(thresholds), "--out", str(out),
+                         "--tolerance", "0.002", "--max-runs", "10", "--jobs", "2"])
+    if status:
+        return status, None
+    with (out / "step.csv").open() as handle:
+        return status, list(csv.DictReader(handle))
+
+
+def test_step_search_closes_on_both_thresholds(tmp_path, monkeypatch, capsys):
+    status, table = run_step(tmp_path, monkeypatch, lambda distance: 0.2e-3)
+    assert status == 0 and len(table) == 16
+    out = capsys.readouterr().out
+    assert "threshold_low_after_step_mv = -124.05" in out
+    assert "threshold_high_after_step_mv = 124.12" in out
+    for entry in table:
+        assert abs(float(entry["from_threshold_uv"])) < 102
+        expected = {"low": -0.4, "high": 0.4}[entry["comparator"]]
+        assert float(entry["step_v"]) == expected
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_step_ripple_takes_the_worst_near_either_threshold(tmp_path, monkeypatch, capsys, sign):
+    # the closest inputs to one threshold ripple most
+    def ripples(distance):
+        return 1.4e-3 if distance < 3e-6 else 0.3e-3
+    high, low = (0.1241234, -0.1240567) if sign > 0 else (0.1240567, -0.1241234)
+    status, table = run_step(tmp_path, monkeypatch, ripples, high=high, low=low)
+    assert status == 0
+    out = capsys.readouterr().out
+    assert "ripple_mv = 1.4" in out
+    assert "over_1mv = 4" in out
+
+
+def test_step_threshold_outside_its_bracket_fails(tmp_path, monkeypatch):
+    status, _ = run_step(tmp_path, monkeypatch, lambda distance: 0.2e-3, centres=(126.0, -124.0))
+    assert status == 1
+    assert not (tmp_path / "step" / "step.csv").exists()
+
+
+def test_step_without_thresholds_fails(tmp_path):
+    assert sweep.main(["step", "--corner", "ss_cold", "--out", str(tmp_path)]) == 1

@@ -11,7 +11,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "design"))
 import range_edges  # noqa: E402
 
-INPUTS = (0.075, -0.5, 0.30, -0.175, 0.5, 0.0, -0.30, 0.175, -0.075)
+INPUTS = (0.075, -0.5, 0.30, -0.175, 0.5, 0.0, -0.30, 0.175, -0.075, 0.5, -0.5, 0.5)
 VREF, VCM, VDD = 0.5, 0.6, 1.08
 LEVELS = {1: (1, 1), 0: (0, 1), -1: (0, 0)}
 
@@ -43,7 +43,7 @@ def write_run(folder, rows, columns=range_edges.stage_post.COLUMNS):
 
 
 def test_edge_errors_after_offset():
-    errors = [0.2e-3] * 9
+    errors = [0.2e-3] * 12
     errors[4] = 0.2e-3 + 2.7e-3           # +0.5 V, ideal residue +0.5 V
     errors[1] = 0.2e-3 - 0.9e-3           # -0.5 V, ideal residue -0.5 V
     table, offset = range_edges.conversion_errors(rows_for(errors), VDD)
@@ -56,7 +56,7 @@ def test_edge_errors_after_offset():
 
 
 def test_edges_follow_the_residue_not_the_order():
-    rows = rows_for([0.0] * 9)
+    rows = rows_for([0.0] * 12)
     swapped = [rows[4], rows[1]] + rows[:1] + rows[2:4] + rows[5:]
     table, _ = range_edges.conversion_errors(swapped, VDD)
     positive, negative = range_edges.edges(table)
@@ -64,7 +64,7 @@ def test_edges_follow_the_residue_not_the_order():
 
 
 def test_decision_from_the_levels():
-    rows = rows_for([0.0] * 9)
+    rows = rows_for([0.0] * 12)
     rows[4]["dl"] = 0.0                   # +0.5 V read as D = 0
     table, _ = range_edges.conversion_errors(rows, VDD)
     entry = next(entry for entry in table if entry[0] == 5)
@@ -72,7 +72,7 @@ def test_decision_from_the_levels():
 
 
 def test_undecided_conversion_fails():
-    rows = rows_for([0.0] * 9)
+    rows = rows_for([0.0] * 12)
     rows[0]["dh"] = 0.5 * VDD
     with pytest.raises(range_edges.BadInput):
         range_edges.conversion_errors(rows, VDD)
@@ -80,11 +80,11 @@ def test_undecided_conversion_fails():
 
 def test_short_run_fails():
     with pytest.raises(range_edges.BadInput):
-        range_edges.conversion_errors(rows_for([0.0] * 9)[:8], VDD)
+        range_edges.conversion_errors(rows_for([0.0] * 12)[:11], VDD)
 
 
 def test_main_prints_edges(tmp_path, capsys):
-    errors = [0.0] * 9
+    errors = [0.0] * 12
     errors[4] = 1.8e-3
     write_run(tmp_path, rows_for(errors))
     assert range_edges.main([str(tmp_path)]) == 0
@@ -99,7 +99,14 @@ def test_main_missing_file_fails(tmp_path, capsys):
 
 
 def test_main_garbled_file_fails(tmp_path):
-    write_run(tmp_path, rows_for([0.0] * 9))
+    write_run(tmp_path, rows_for([0.0] * 12))
     text = (tmp_path / "conversions.csv").read_text().replace("0.075", "x0.07", 1)
     (tmp_path / "conversions.csv").write_text(text)
     assert range_edges.main([str(tmp_path)]) == 1
+
+
+def test_range_ends_kept_out_of_offset():
+    errors = [0.3e-3] * 9 + [2.0e-3, -1.0e-3, 0.3e-3]
+    table, offset = range_edges.conversion_errors(rows_for(errors), VDD)
+    assert offset == pytest.approx(0.3e-3, abs=1e-12)
+    assert next(entry for entry in table if entry[0] == 10)[4] == pytest.approx(1.7e-3, abs=1e-12)

@@ -12,12 +12,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import stage_post  # noqa: E402
 
 INPUTS = (0.075, -0.475, 0.30, -0.175, 0.475, 0.0, -0.30, 0.175, -0.075)
+ENDS = (0.5, -0.5, 0.5)
 VREF, VCM, VDD = 0.5, 0.6, 1.2
 
 
-def rows_for(errors, ripples=None, decisions=None, cms=None, valids=None):
+def rows_for(errors, ripples=None, decisions=None, cms=None, valids=None, inputs=INPUTS):
     rows = []
-    for index, vin in enumerate(INPUTS, start=1):
+    for index, vin in enumerate(inputs, start=1):
         decision = stage_post.ideal_decision(vin, VREF) if decisions is None else decisions[index - 1]
         high, low = {1: (1, 1), 0: (0, 1), -1: (0, 0)}[decision]
         rows.append({
@@ -183,3 +184,65 @@ def test_run_short_of_a_conversion_fails():
     rows = rows_for([0.0] * 9) + [row | {"run": 2} for row in rows_for([0.0] * 9)[1:]]
     with pytest.raises(stage_post.BadInput):
         stage_post.combined(rows, WAKE)
+
+
+# -----------------------------------------------------------------------------
+# Range ends after the nine inputs
+# -----------------------------------------------------------------------------
+
+def test_range_ends_are_kept_out_of_offset_and_error():
+    errors = [1e-3] * 9 + [1e-3 + 2.5e-3, 1e-3 - 1.2e-3, 1e-3]
+    result = stage_post.figures(rows_for(errors, inputs=INPUTS + ENDS), WAKE, 12)
+    assert result["offset_mv"] == pytest.approx(1.0, abs=1e-9)
+    assert result["error_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert result["range_error_mv"] == pytest.approx(2.5, abs=1e-9)
+    assert result["failures"] == 0
+
+
+@pytest.mark.parametrize("ends", [(-3.0e-3, 0.5e-3), (0.5e-3, -3.0e-3)])
+def test_worst_range_end_in_either_order(ends):
+    errors = [0.0] * 9 + list(ends) + [0.0]
+    result = stage_post.figures(rows_for(errors, inputs=INPUTS + ENDS), WAKE, 12)
+    assert result["range_error_mv"] == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("ripples", [(0.4e-3, 1.3e-3), (1.3e-3, 0.4e-3)])
+def test_ripple_of_a_range_end_counts(ripples):
+    values = [0.1e-3] * 10 + list(ripples)
+    result = stage_post.figures(rows_for([0.0] * 12, ripples=values, inputs=INPUTS + ENDS), WAKE, 12)
+    assert result["ripple_mv"] == pytest.approx(1.3)
+
+
+def test_range_end_over_limit_or_wrong_is_a_failure():
+    errors = [0.0] * 9 + [4.5e-3, 0.0, 0.0]
+    decisions = [stage_post.ideal_decision(vin, VREF) for vin in INPUTS] + [1, 0, 1]
+    rows = rows_for(errors, decisions=decisions, inputs=INPUTS + ENDS)
+    assert stage_post.figures(rows, WAKE, 12)["failures"] == 2
+
+
+def test_nine_input_run_has_no_range_figure():
+    assert "range_error_mv" not in stage_post.figures(rows_for([0.0] * 9), WAKE)
+
+
+def test_undecided_range_ends_fail():
+    rows = rows_for([0.0] * 12, inputs=INPUTS + ENDS)
+    for row in rows[9:]:
+        row["dl"] = 0.5 * VDD
+    with pytest.raises(stage_post.BadInput):
+        stage_post.figures(rows, WAKE, 12)
+
+
+def test_count_other_than_asked_fails():
+    with pytest.raises(stage_post.BadInput):
+        stage_post.figures(rows_for([0.0] * 9), WAKE, 12)
+    with pytest.raises(stage_post.BadInput):
+        stage_post.figures(rows_for([0.0] * 12, inputs=INPUTS + ENDS), WAKE)
+
+
+def test_main_with_range_ends(tmp_path, capsys):
+    errors = [0.0] * 9 + [0.0, 1.5e-3, 0.0]
+    write(tmp_path, rows_for(errors, inputs=INPUTS + ENDS))
+    assert stage_post.main([str(tmp_path), "--conversions", "12"]) == 0
+    out = capsys.readouterr().out
+    assert "range_error_mv = 1.5" in out and "error_mv = 0\n" in out
+    assert stage_post.main([str(tmp_path)]) == 1
