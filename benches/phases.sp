@@ -93,6 +93,8 @@ meas tran tpar  when v(pa)  = $&half rise=1 td=79n
 meas tran tpaf  when v(pa)  = $&half fall=1 td=79n
 meas tran tsnf  when v(sample_next)   = $&half fall=1 td=79n
 meas tran tsnlf when v(sample_next_l) = $&half fall=1 td=79n
+meas tran tsnr  when v(sample_next)   = $&half rise=1 td=79n
+meas tran tsnlr when v(sample_next_l) = $&half rise=1 td=79n
 meas tran tpser when v(pse) = $&half rise=1 td=79n
 meas tran tpsr  when v(ps)  = $&half rise=1 td=79n
 meas tran tlatf when v(latch) = $&half fall=1 td=79n
@@ -104,10 +106,13 @@ let pa_rise_ns    = (tpar  - tclk)*1e9
 let pa_fall_ns    = (tpaf  - tclk)*1e9
 let sn_fall_ns    = (tsnf  - tclk)*1e9
 let snl_fall_ns   = (tsnlf - tclk)*1e9
+let sn_rise_ns    = (tsnr  - tclk)*1e9
+let snl_rise_ns   = (tsnlr - tclk)*1e9
 let pse_rise_ns   = (tpser - tclk)*1e9
 let ps_rise_ns    = (tpsr  - tclk)*1e9
 let latch_fall_ns = (tlatf - tclk)*1e9
 print pse_fall_ns ps_fall_ns latch_rise_ns pa_rise_ns sn_fall_ns pa_fall_ns snl_fall_ns
+print sn_rise_ns snl_rise_ns
 print pse_rise_ns ps_rise_ns latch_fall_ns
 
 let nonoverlap_ps_pa_ns = (tpar - max(tpsf, tpsef))*1e9

@@ -174,7 +174,7 @@ print failures
 * Decision timing
 * -----------------------------------------------------------------------------
 * READYB and PA after each rising CLK edge, the latest of the nine. PA
-* rises on the amplify delay unless READYB is later. HOLD must lead PA.
+* follows READYB, or the fallback if READYB is missing. HOLD must lead PA.
 let ready_ns = 0
 let pa_ns = 0
 let hold_lead_ns = 10

@@ -194,10 +194,14 @@ command that made it.
        held charge. PA waits for both decisions (READYB), with a fallback
        (LATEB) that starts amplify without them at ss_cold 3.7 ns after
        CLK. Latches closed by HOLD before PA keep the sub-DAC decisions
-       still until LATCH falls. No near-threshold decision moves during
-       amplify at ss_cold or ss_hot, and the ripple of those conversions is
-       at most 0.81 mV at ss_cold and 0.38 mV at ss_hot, apart from the
-       first conversion after power-up (row 27).
+       still until LATCH falls. On the stage of row 32 the ripple of the
+       near-threshold conversions is at most 0.30 mV at ss_cold and
+       0.27 mV at ss_hot. An input within 5 uV of a threshold at ss_hot
+       can close a latch on a comparator output still resolving, and the
+       held decision then finishes moving after PA has crossed mid-supply
+       (up to 0.77 V of DHS movement after that crossing), with the residue
+       of the decision taken and 0.30 mV of ripple. This is recorded and
+       not mended.
      - ``make decision`` (near-threshold and amplify runs), doc/runs/decision.rst
    * - 18
      - Output ripple at ss_cold has no room for mismatch: 0.86 mV nominal,
@@ -206,19 +210,16 @@ command that made it.
        points drift with it.
      - serious
      - Stage 1 runs from a tail current source referred to VDD, which
-       holds its current without a drifting drop: 0.47 mV of output ripple
-       at ss_cold and at most 0.47 mV at every corner (0.56 mV at ss_cold
-       once VDD became a DC source in the testbench, which changes only the
-       time steps, so the 0.5 mV aim is missed there by numerics alone), 0.17 mV to 0.95 mV over ten mismatch samples
-       at ss_cold, and 2.34 mV of supply-ripple error at worst. The drift had
-       ended every conversion at one edge of the dead zone, so the residue
-       error at ss_cold rose to 1.94 mV, over the 1.5 mV stretch limit, which
-       stays missed on the pending list. Narrower dead-zone gates, a late
-       output kick and three gate drives past the rails narrowed the dead
-       zone but broke the ripple, nominally, at ss_hot or in mismatch, and a
-       360 ohm filter met the stretch row but left 1.75 mV of ripple for
-       inputs near a threshold (notes Dead zone too wide at the slow corners
-       and Stage-1 supply filter made the output creep).
+       holds its current without a drifting drop. With the stage of row 32
+       the output ripple is at most 0.39 mV at every corner (0.11 mV at
+       ss_cold), 0.17 mV to 1.26 mV over ten mismatch samples at ss_cold
+       (one sample over 1 mV, on the full-scale reversal), and the
+       supply-ripple error is 1.72 mV at worst. The residue error at
+       ss_cold is 1.24 mV, inside the 1.5 mV stretch limit. Narrower
+       dead-zone gates, a late output kick and three gate drives past the
+       rails had narrowed the dead zone but broke the ripple (notes Dead
+       zone too wide at the slow corners and Stage-1 supply filter made
+       the output creep).
      - output_ripple row; ``make core_mismatch_ss_cold``, doc/runs/core.rst
    * - 19
      - The CMFB does not set the output common mode. With the input common
@@ -234,8 +235,9 @@ command that made it.
        conversions (note CMFB does not set the output common mode). A 2 fF
        common-mode trim from PA onto each summing node takes the switch
        charge out, and the input common-mode range is stated as VCM +-
-       15 mV: at the nominal input common mode the output common mode is within
-       16 mV of VCM at every corner, and within 45 mV at VCM +- 15 mV.
+       15 mV: at the nominal input common mode the output common mode is
+       within 11 mV of VCM at every corner, and within 38 mV at VCM +-
+       15 mV, on the stage of row 32.
      - ``make core_incm_range``, doc/runs/core.rst; ``make
        decision-subadc-common-mode``, doc/runs/decision.rst
    * - 20
@@ -244,11 +246,11 @@ command that made it.
      - lesser
      - A wider output pair met the end but broke the output ripple (three
        attempts, note Residue error at the edge of the range, ss_cold).
-       With the tail and the trim the ends give at most 0.73 mV at tt and
-       the fast corners, 1.31 mV at ss_hot and 2.25 mV at ss_cold, where
-       the dead zone of row 18 adds to the headroom. The 1 mV aim is
+       The stage testbench runs the ends at every corner. With the stage of
+       row 32 they give at most 0.88 mV at tt and the fast corners,
+       1.12 mV at ss_hot and 1.75 mV at ss_cold, so the 1 mV aim is
        missed at the slow corners.
-     - ``make range-corners``, doc/runs/range.rst
+     - range ends of the stage testbench, doc/runs/range.rst
    * - 21
      - CLK swings to VDD but clocked VDDD cells. At ff_hot with VDD at
        1.08 V, VDDD at 1.32 V and the clock stopped high, the power-down
@@ -301,13 +303,10 @@ command that made it.
        ss_cold for an input near the low threshold, 1.01 mV for +0.175 V.
        The stage testbench starts with +0.075 V and does not see it.
      - serious
-     - Not fixed: 4.35 mV at ss_cold and 1.16 mV at ss_hot in the
-       near-threshold runs, and 0.67 mV at x_ss_hot_1v32 in the stage
-       testbench. A near-threshold conversion that follows a zero residue
-       settles (0.25 mV). The first one starts with the next stage's
-       capacitors empty and HB unsettled, and debug variants that changed
-       either left 1.8 mV to 3.8 mV, which points at the ringamp's speed
-       at 1.08 V and -40 C rather than at one starting state.
+     - The ringamp's speed at 1.08 V and -40 C was the cause, and the
+       stage of row 32 mends it: the first conversions of the
+       near-threshold runs leave at most 0.30 mV at ss_cold and 0.16 mV
+       at ss_hot, against 4.35 mV and 1.16 mV before.
      - ``make decision-near``, note Ringing of the first amplify after
        power-up
    * - 28
@@ -333,7 +332,11 @@ command that made it.
        residue by up to 0.15 mV, and removing the hold latches and the
        fallback chain outright would still leave 0.82 of the time (notes
        Stage run over its CPU budget and Sub-ADC input switches on the
-       MDAC's input gates). Listed on signoff/pending.
+       MDAC's input gates). Measured again side by side on one machine,
+       the deck of commit 5db6a27 took 65.8 CPU s at tt and the stage of
+       row 32, with three more conversions, 75.9 s at tt and 75.5 s at
+       ss_cold, inside the budget there. The figure depends on the machine
+       by a factor of 2.5.
      - ``make cpu-time``; CI run time printed by .ci/run
    * - 30
      - An input 0.02 mV from the high threshold at ss_cold is decided last,
@@ -341,19 +344,30 @@ command that made it.
        against 1 mV (1.32 mV with the zero-amplitude VDD pulse, which
        changes only the time steps).
      - serious
-     - Not fixed. The slowest decision leaves the ringamp 0.29 ns less to
-       settle, and the ringamp at 1.08 V and -40 C has no margin for it
-       (note Output ripple of a decision at the threshold).
-     - ``make decision-near``, doc/runs/decision.rst
+     - The slowest decision leaves the ringamp 0.29 ns less to settle.
+       The stage of row 32 leaves at most 0.38 mV at ss_cold for inputs
+       within 0.1 mV of a threshold after a 0.55 V step, with amplify up
+       to 0.9 ns late (notes Output ripple of a decision at the threshold
+       and Output ripple after large steps).
+     - ``make decision-near``, ``make decision-step``,
+       doc/runs/decision.rst
    * - 31
      - The kit's MOS model does not scale a single finger's current with
        width above about 10 um: a 20 um PMOS in one finger carries half the
        current per micrometre of a 10 um one, a 20 um NMOS 17 % more. The
-       stage has single-finger devices of 11 um to 24 um in dzbias, the
-       ringamp tail, the phase generator's drivers and the sub-ADC's
-       reference switches.
+       stage has single-finger devices of 11 um to 24 um in the ringamp
+       tail, the phase generator's drivers and the sub-ADC's reference
+       switches.
      - lesser
-     - Not fixed yet. The core's devices get the fingers they are drawn
-       with when the core is laid out, and the rest are listed on
-       signoff/pending (note Wide devices drawn as one finger).
+     - The dead-zone replica XMDN2 has three fingers. The other core
+       devices get the fingers they are drawn with when the core is laid
+       out, and the rest are listed on signoff/pending (note Wide devices
+       drawn as one finger).
      - ``make finger-width``
+   * - 32
+     - Reversal: 1.18 mV of output ripple at ss_hot. Late decision after a
+       0.55 V step: 2.08 mV at ss_cold.
+     - serious
+     - Earlier SAMPLE_NEXT, 1.35 times the stage currents, wider output
+       pair (note Output ripple after large steps).
+     - stage testbench range ends; ``make decision-step``

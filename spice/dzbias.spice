@@ -15,15 +15,15 @@ XMI4   PREB     PRE      VSS      VSS      sg13_lv_nmos w=0.15u l=0.13u
 * -----------------------------------------------------------------------------
 * Current reference
 * -----------------------------------------------------------------------------
-XMB    BIASP    BIASP    VDD      VDD      sg13_lv_pmos w=1u    l=0.18u  $ 12 uA at tt
-XRB    BIASP    NB       VSS      rppd         w=0.5u  l=96u             $ 50 kOhm
+XMB    BIASP    BIASP    VDD      VDD      sg13_lv_pmos w=1u    l=0.18u  $ 16 uA at tt
+XRB    BIASP    NB       VSS      rppd         w=0.5u  l=64u             $ 33 kOhm, 11 uA at ss_cold
 XMENB  NB       BIAS_EN  VSS      VSS      sg13_lv_nmos w=1u    l=0.13u
 XMOFB  BIASP    BIAS_EN  VDD      VDD      sg13_lv_pmos w=0.3u  l=0.13u  $ mirrors off in power-down
 XCB    BIASP    VDD      cap_cmim     w=11.5u l=11.5u                    $ 0.2 pF, also holds the stage-1 tail gate
 
 * BIASN feeds the stage-2 bias diodes in the ringamp. It drives gates only, so
 * the hold switches never share charge with the reference.
-XMFB   BIASN    BIASP    VDD      VDD      sg13_lv_pmos w=0.5u  l=0.18u  $ 6 uA at tt
+XMFB   BIASN    BIASP    VDD      VDD      sg13_lv_pmos w=0.5u  l=0.18u  $ 8 uA at tt
 XMBN   BIASN    BIASN    VSS      VSS      sg13_lv_nmos w=1u    l=0.5u
 XMOFBN BIASN    BIAS_ENB VSS      VSS      sg13_lv_nmos w=0.3u  l=0.13u
 
@@ -45,10 +45,13 @@ XCH    HB       VSS      cap_cmim     w=11.5u l=11.5u                    $ 0.2 p
 * and the output NMOS at a fixed fraction of the stack current. Both stacks are
 * fed from the reference that sets the stage currents, so the output pair ends
 * weakly on at tt and at the fast corners. At ss_cold the stacks run out of
-* headroom, the gates sit near the rails and the pair ends off.
-XMFN   DZN      BIASP    VDD      VDD      sg13_lv_pmos w=0.5u  l=0.18u  $ 6 uA at tt
+* headroom, the gates sit near the rails and the pair ends off. The reference
+* is sized for the stage currents at 1.08 V, more than the stacks need, so
+* XMFN and XMFP mirror two thirds of it and the ringamp's gate devices are
+* widened to match.
+XMFN   DZN      BIASP    VDD      VDD      sg13_lv_pmos w=0.33u l=0.18u  $ 4.4 uA at tt
 XMDN1  DZN      DZN      NMID     VSS      sg13_lv_nmos w=0.3u  l=0.13u  $ gate NMOS at its density
-XMDN2  NMID     NMID     VSS      VSS      sg13_lv_nmos w=19u   l=0.13u  $ output NMOS, sets its quiescent current
+XMDN2  NMID     NMID     VSS      VSS      sg13_lv_nmos w=23.75u l=0.13u ng=3 $ output NMOS, sets its quiescent current
 XCN    DZN      VSS      cap_cmim     w=16u   l=16u                      $ 0.38 pF, absorbs the gate kick at PA rising
 XMPRN  DZN      PREB     VDD      VDD      sg13_lv_pmos w=0.5u  l=0.13u  $ wake-up start from VDD
 XMOFN  DZN      BIAS_ENB VSS      VSS      sg13_lv_nmos w=0.3u  l=0.13u  $ gate off in power-down
@@ -56,8 +59,8 @@ XMOFN  DZN      BIAS_ENB VSS      VSS      sg13_lv_nmos w=0.3u  l=0.13u  $ gate 
 * -----------------------------------------------------------------------------
 * PMOS dead-zone gate
 * -----------------------------------------------------------------------------
-XMFP   DZP      BIASN    VSS      VSS      sg13_lv_nmos w=1u    l=0.5u   $ 6 uA at tt
-XMDP2  PMID     PMID     VDD      VDD      sg13_lv_pmos w=9.3u  l=0.13u  $ output PMOS, sets its quiescent current
+XMFP   DZP      BIASN    VSS      VSS      sg13_lv_nmos w=0.67u l=0.5u   $ 4.7 uA at tt
+XMDP2  PMID     PMID     VDD      VDD      sg13_lv_pmos w=11.6u l=0.13u ng=2 $ output PMOS, sets its quiescent current
 XMDP1  DZP      DZP      PMID     VDD      sg13_lv_pmos w=0.6u  l=0.13u  $ gate PMOS at its density
 XCP    DZP      VDD      cap_cmim     w=16u   l=16u                      $ 0.38 pF
 XMPRP  DZP      PRE      VSS      VSS      sg13_lv_nmos w=0.5u  l=0.13u  $ wake-up start from VSS

@@ -22,15 +22,15 @@ XM5    EN     ENB    VSS    VSS  sg13_lv_nmos w=0.5u   l=0.13u
 XM6    EN     ENB    VDD    VDD  sg13_lv_pmos w=1u     l=0.13u
 
 * -----------------------------------------------------------------------------
-* Amplify delay
+* Fallback delay
 * -----------------------------------------------------------------------------
-* The rising CLK edge charges AMPD through a poly resistor. AMPDB is a ratioed
-* stage that trips about one PMOS threshold below VDD, because a plain inverter
-* at mid-supply is slow and late at ss_cold, where VDD is close to the sum of
-* both thresholds. XM12 draws tens of uA after each rising CLK edge until
-* AMPDB trips.
+* The rising CLK edge charges AMPD through a poly resistor, and AMP starts the
+* fallback of the decision wait. AMPDB is a ratioed stage that trips about one
+* PMOS threshold below VDD, because a plain inverter at mid-supply is slow and
+* late at ss_cold, where VDD is close to the sum of both thresholds. XM12
+* draws tens of uA after each rising CLK edge until AMPDB trips.
 XM10   RCTOP  CLKB   VDD    VDD  sg13_lv_pmos w=3u     l=0.18u      $ on-resistance a small share of R
-XR1    RCTOP  AMPD   VSS  rppd w=0.5u l=23u                         $ 12 kohm, 2.0 ns to PA at tt
+XR1    RCTOP  AMPD   VSS  rppd w=0.5u l=23u                         $ 12 kohm, AMP 2.0 ns after CLK at tt
 XC1    AMPD   VSS  cap_cmim w=8.2u l=8.2u                           $ 100 fF
 XM11   AMPD   CLKB   VSS    VSS  sg13_lv_nmos w=2u     l=0.13u      $ fast discharge at the CLK fall
 XM12   AMPDB  CLKD   VSS    VSS  sg13_lv_nmos w=0.3u   l=0.5u       $ weak, sets the trip point
@@ -42,13 +42,13 @@ XM15   AMP    AMPDB  VDD    VDD  sg13_lv_pmos w=2u     l=0.13u
 * -----------------------------------------------------------------------------
 * Decision wait
 * -----------------------------------------------------------------------------
-* PA waits for READYB from the sub-ADC. LATEB falls a fixed delay after the
-* amplify delay has run out, and starts amplify without the decisions four
-* gates later, so a metastable comparator cannot stall the stage and a
-* decision latch that closed on a comparator still deciding has settled.
-* The fixed delay is long because the amplify delay is an RC that shortens
-* with bcs passives while the comparators stay slow. With 0.1 ns the
-* fallback overtook decisions 50 mV from a threshold at ss, -40 C and bcs.
+* PA waits for READYB from the sub-ADC. LATEB falls a fixed delay after AMP
+* rises, and starts amplify without the decisions four gates later, so a
+* metastable comparator cannot stall the stage and a decision latch that
+* closed on a comparator still deciding has settled. The fixed delay is long
+* because AMP comes from an RC that shortens with bcs passives while the
+* comparators stay slow. With 0.1 ns the fallback overtook decisions 50 mV
+* from a threshold at ss, -40 C and bcs.
 * AMPB is a copy of AMPDB, so that the weak trip of AMPDB sees no extra load.
 XM84   AMPB   AMP    VSS    VSS  sg13_lv_nmos w=1u     l=0.13u
 XM85   AMPB   AMP    VDD    VDD  sg13_lv_pmos w=2u     l=0.13u
@@ -70,14 +70,15 @@ XM105  LATEBD LATED3 VDD    VDD  sg13_lv_pmos w=2u     l=0.13u
 * -----------------------------------------------------------------------------
 * Amplify phases
 * -----------------------------------------------------------------------------
-* SNN = NAND(CLK, AMP, PSB, EN). Amplify waits for PS to open, and the CLK
-* input ends SAMPLE_NEXT without waiting for AMPD to discharge.
-XM20   SNN    CLK    SN1    VSS  sg13_lv_nmos w=3u     l=0.13u      $ four in series
-XM21   SN1    AMP    SN2    VSS  sg13_lv_nmos w=3u     l=0.13u      $ four in series
-XM22   SN2    PSB    SN3    VSS  sg13_lv_nmos w=3u     l=0.13u      $ four in series
-XM23   SN3    EN     VSS    VSS  sg13_lv_nmos w=3u     l=0.13u      $ four in series
+* SNN = NAND(CLK, PSB, EN). SAMPLE_NEXT rises as soon as PS has opened, well
+* ahead of PA. The next stage's capacitors still hold its last sample, and
+* they share that charge with the shorted ringamp outputs before amplify
+* rather than at its start, where they kicked the output by up to 0.2 V
+* toward the last residue.
+XM20   SNN    CLK    SN2    VSS  sg13_lv_nmos w=3u     l=0.13u      $ three in series
+XM22   SN2    PSB    SN3    VSS  sg13_lv_nmos w=3u     l=0.13u      $ three in series
+XM23   SN3    EN     VSS    VSS  sg13_lv_nmos w=3u     l=0.13u      $ three in series
 XM24   SNN    CLK    VDD    VDD  sg13_lv_pmos w=3u     l=0.13u      $ fast SAMPLE_NEXT fall
-XM25   SNN    AMP    VDD    VDD  sg13_lv_pmos w=1.5u   l=0.13u
 XM26   SNN    PSB    VDD    VDD  sg13_lv_pmos w=1.5u   l=0.13u
 XM27   SNN    EN     VDD    VDD  sg13_lv_pmos w=1.5u   l=0.13u
 
@@ -167,8 +168,11 @@ XM77   PAB    PAP    VDD    VDD  sg13_lv_pmos w=11u    l=0.13u      $ 180 fF
 
 XM78   SAMPLE_NEXT   SNN    VSS    VSS  sg13_lv_nmos w=2.5u   l=0.13u  $ 75 fF
 XM79   SAMPLE_NEXT   SNN    VDD    VDD  sg13_lv_pmos w=7.5u   l=0.18u  $ 75 fF
-XM80   SAMPLE_NEXT_L PAN    VSS    VSS  sg13_lv_nmos w=2.5u   l=0.13u  $ 75 fF
+* SAMPLE_NEXT_L = NAND(SNN, PAN) rises with SAMPLE_NEXT and falls with PA
+XM80   SAMPLE_NEXT_L PAN    SL1    VSS  sg13_lv_nmos w=5u     l=0.13u  $ 75 fF, two in series
+XM80B  SL1    SNN    VSS    VSS  sg13_lv_nmos w=5u     l=0.13u      $ 75 fF, two in series
 XM81   SAMPLE_NEXT_L PAN    VDD    VDD  sg13_lv_pmos w=7.5u   l=0.18u  $ 75 fF
+XM81B  SAMPLE_NEXT_L SNN    VDD    VDD  sg13_lv_pmos w=7.5u   l=0.18u  $ 75 fF
 
 XM82   LATCH  LATN   VSS    VSS  sg13_lv_nmos w=3u     l=0.13u      $ comparators and wire, 70 fF
 XM83   LATCH  LATN   VDD    VDD  sg13_lv_pmos w=9u     l=0.18u      $ comparators and wire, 70 fF

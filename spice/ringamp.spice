@@ -21,7 +21,7 @@ XMI2   RING_ENB RING_EN  VSS      VSS      sg13_lv_nmos w=0.15u l=0.13u
 * fraction of a nanosecond, where the 490 ohm, 10 pF filter it replaces kept
 * drifting to the end of amplify. The tail mirrors BIASP, the first node of the
 * bias chain, so that it carries current during the first tracking phase.
-XMT    TAIL     BIASP    VDD      VDD      sg13_lv_pmos w=12u   l=0.18u  $ 12 x the reference diode, 144 uA at tt
+XMT    TAIL     BIASP    VDD      VDD      sg13_lv_pmos w=12u   l=0.18u  $ 12 x the reference diode, 186 uA at tt
 XCWT   TAIL     VSS      cparasitic   c=3f
 
 * -----------------------------------------------------------------------------
@@ -47,10 +47,10 @@ XC2P   H2P      A1P      cap_cmim     w=3.6u  l=3.6u                     $ 19 fF
 XMH2NP H2P      PS       HB2P     VSS      sg13_lv_nmos w=1u    l=0.13u
 XMH2PP H2P      PSB      HB2P     VDD      sg13_lv_pmos w=1u    l=0.13u
 XMEN2P S2P      PAB      VDD      VDD      sg13_lv_pmos w=8u    l=0.13u
-XM2PP  BPP      H2P      S2P      VDD      sg13_lv_pmos w=2u    l=0.18u  $ 18 uA at tt
+XM2PP  BPP      H2P      S2P      VDD      sg13_lv_pmos w=2u    l=0.18u  $ 28 uA at tt
 XM2NP  BNP      A1P      VSS      VSS      sg13_lv_nmos w=1u    l=0.18u  $ quarter of M1N, balances at its trip point
-XMTNP  BPP      TNP      BNP      VSS      sg13_lv_nmos w=0.5u  l=0.13u  $ matches the dzbias replica
-XMTPP  BPP      TPP      BNP      VDD      sg13_lv_pmos w=1u    l=0.13u  $ matches the dzbias replica
+XMTNP  BPP      TNP      BNP      VSS      sg13_lv_nmos w=0.75u l=0.13u  $ matches the dzbias replica
+XMTPP  BPP      TPP      BNP      VDD      sg13_lv_pmos w=1.5u  l=0.13u  $ matches the dzbias replica
 XMGN1P TNP      PAB      DZN      VDD      sg13_lv_pmos w=0.5u  l=0.13u
 XMGN2P TNP      PAB      VSS      VSS      sg13_lv_nmos w=0.3u  l=0.13u
 XMGP1P TPP      PA       DZP      VSS      sg13_lv_nmos w=0.5u  l=0.13u
@@ -61,8 +61,8 @@ XMRPP  BPP      PA       VDD      VDD      sg13_lv_pmos w=0.3u  l=0.13u
 XMRNP  BNP      PAB      VSS      VSS      sg13_lv_nmos w=0.3u  l=0.13u
 
 * class-AB output
-XM3PP  OUTP     BPP      VDD      VDD      sg13_lv_pmos w=0.4u  l=0.13u  $ small, limits the overshoot per loop delay
-XM3NP  OUTP     BNP      VSS      VSS      sg13_lv_nmos w=0.2u  l=0.13u  $ half the PMOS width, equal drive
+XM3PP  OUTP     BPP      VDD      VDD      sg13_lv_pmos w=0.5u  l=0.13u  $ small, limits the overshoot per loop delay
+XM3NP  OUTP     BNP      VSS      VSS      sg13_lv_nmos w=0.25u l=0.13u  $ half the PMOS width, equal drive
 
 * wire loads
 XCWGP  GP       VSS      cparasitic   c=2f
@@ -94,8 +94,8 @@ XMH2PM H2M      PSB      HB2M     VDD      sg13_lv_pmos w=1u    l=0.13u
 XMEN2M S2M      PAB      VDD      VDD      sg13_lv_pmos w=8u    l=0.13u
 XM2PM  BPM      H2M      S2M      VDD      sg13_lv_pmos w=2u    l=0.18u
 XM2NM  BNM      A1M      VSS      VSS      sg13_lv_nmos w=1u    l=0.18u
-XMTNM  BPM      TNM      BNM      VSS      sg13_lv_nmos w=0.5u  l=0.13u
-XMTPM  BPM      TPM      BNM      VDD      sg13_lv_pmos w=1u    l=0.13u
+XMTNM  BPM      TNM      BNM      VSS      sg13_lv_nmos w=0.75u l=0.13u
+XMTPM  BPM      TPM      BNM      VDD      sg13_lv_pmos w=1.5u  l=0.13u
 XMGN1M TNM      PAB      DZN      VDD      sg13_lv_pmos w=0.5u  l=0.13u
 XMGN2M TNM      PAB      VSS      VSS      sg13_lv_nmos w=0.3u  l=0.13u
 XMGP1M TPM      PA       DZP      VSS      sg13_lv_nmos w=0.5u  l=0.13u
@@ -106,8 +106,8 @@ XMRPM  BPM      PA       VDD      VDD      sg13_lv_pmos w=0.3u  l=0.13u
 XMRNM  BNM      PAB      VSS      VSS      sg13_lv_nmos w=0.3u  l=0.13u
 
 * class-AB output
-XM3PM  OUTM     BPM      VDD      VDD      sg13_lv_pmos w=0.4u  l=0.13u
-XM3NM  OUTM     BNM      VSS      VSS      sg13_lv_nmos w=0.2u  l=0.13u
+XM3PM  OUTM     BPM      VDD      VDD      sg13_lv_pmos w=0.5u  l=0.13u
+XM3NM  OUTM     BNM      VSS      VSS      sg13_lv_nmos w=0.25u l=0.13u
 
 * wire loads
 XCWGM  GM       VSS      cparasitic   c=2f
@@ -117,8 +117,11 @@ XCWAM  A1M      VSS      cparasitic   c=1f
 * -----------------------------------------------------------------------------
 * Output short in reset
 * -----------------------------------------------------------------------------
-XMSHN  OUTP     PAB      OUTM     VSS      sg13_lv_nmos w=2u    l=0.13u
-XMSHP  OUTP     PA       OUTM     VDD      sg13_lv_pmos w=2u    l=0.13u
+* The next stage's capacitors join the outputs about 1.5 ns before PA, still
+* holding its last sample, and the short takes part of that difference out
+* before amplify starts.
+XMSHN  OUTP     PAB      OUTM     VSS      sg13_lv_nmos w=8u    l=0.13u  $ a mid-rail switch at ss_cold
+XMSHP  OUTP     PA       OUTM     VDD      sg13_lv_pmos w=8u    l=0.13u
 
 * -----------------------------------------------------------------------------
 * Common-mode trim

@@ -121,4 +121,7 @@ stays open: the output common mode still moves by about 1.9 mV per mV of
 input common mode, so the stage is specified for an input common mode of
 VCM +- 15 mV. At ss_cold the output common mode left the 50 mV window with
 the input common mode 20 mV above VCM (/work/runs/main/final2/core/incm_range_0.02),
-and the figures at +-15 mV are in the ringamp core design runs.
+and the figures at +-15 mV are in the ringamp core design runs. On the
+stage of the note Output ripple after large steps the output common mode is
+within 11 mV of VCM at the nominal input common mode and within 38 mV at
+VCM +- 15 mV (sign-off run of the README, and doc/runs/core.rst, section 7).

@@ -281,10 +281,9 @@ were forward-biased by at most 0.17 V and 0.23 V, and no terminal pair saw
 more than 1.31 V. The dead-zone gate, dzbias and the core are back as drawn
 at eb58340.
 
-Still open: the dead zone at 1.08 V and -40 C costs 1.94 mV of residue error
-at ss_cold (stage testbench of the sign-off run on commit eb58340,
-schematic), inside the 4 mV limit and over the 1.5 mV stretch limit. Seven
-recorded attempts did not close it without breaking the output ripple. A
-gate drive past the rails narrows the dead zone, as attempt 3 shows, but the
-loop at ss_cold is too slow to stop cleanly with a narrower one. Stage
-currents that do not fall at 1.08 V and -40 C would be needed first.
+The dead zone at 1.08 V and -40 C is as drawn. With the stage currents of
+the note Output ripple after large steps (a 33 kOhm reference, with the
+dead-zone gates biased as before) the approach ends inside the dead zone
+rather than at its edge, and the residue error is 1.24 mV at ss_cold and
+1.34 mV at ss_hot, inside the 1.5 mV stretch limit (sign-off run of the
+README, schematic).

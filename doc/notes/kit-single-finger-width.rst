@@ -22,10 +22,10 @@ than in four. The fingered figures follow the width of one finger, so a
 device must be simulated with the number of fingers (ng) that it will be
 drawn with, and no finger should be wider than 10 um.
 
-The stage still has single-finger devices wider than 10 um: XMDN2 in dzbias
-(NMOS, 19 um), XMT in the ringamp (PMOS, 12 um), the PSE, PS, PA and PAB
-drivers in phases (PMOS, 11 um to 16.5 um), and the reference switches and
-their drivers in the sub-ADC (12 um to 24 um). Their figures in the
-simulations so far are the model's for a finger of that width. The core's
-devices get their fingers when the core is drawn, and the others are listed
-on signoff/pending until they are given theirs.
+The stage still has single-finger devices wider than 10 um: XMT in the
+ringamp (PMOS, 12 um), the PSE, PS, PA and PAB drivers in phases (PMOS,
+11 um to 16.5 um), and the reference switches and their drivers in the
+sub-ADC (12 um to 24 um). Their figures in the simulations so far are the
+model's for a finger of that width. XMDN2 in dzbias has three fingers of
+7.9 um. The core's devices get their fingers when the core is drawn, and
+the others are listed on signoff/pending until they are given theirs.

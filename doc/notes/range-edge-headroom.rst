@@ -53,3 +53,9 @@ None is kept. The aim of 1 mV at +-0.5 V is missed at ss_cold only, with
 1.17 mV at -0.5 V. The residue error row (4 mV) and the stretch row (1.5 mV)
 still hold there. A stronger output PMOS meets the aim but breaks the output
 ripple row at ss_cold, so the fix lies with the ringamp's settling at ss_cold.
+
+The stage testbench now ends with the range ends (+0.5 V, -0.5 V, +0.5 V).
+On the stage of the note Output ripple after large steps their errors are
+at most 1.75 mV at ss_cold and 1.12 mV at ss_hot, and at most 0.88 mV at tt
+and the fast corners (sign-off run of the README, schematic), so the 1 mV
+aim is still missed at the slow corners.

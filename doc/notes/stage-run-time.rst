@@ -214,3 +214,47 @@ iterations than before and took 4 % to 8 % less CPU time beside it. In these
 runs the 2 CPU minute budget is met at ss_cold and ss_hot and missed at tt,
 ff_cold and ff_hot, and at no corner is it met with the 30 % margin that the
 spread of this machine asks for.
+
+Stage with the range ends
+-------------------------
+
+The stage testbench now runs twelve conversions, the nine inputs and the
+three range ends, on the stage of the note Output ripple after large steps.
+``make cpu-time`` on it (/work/runs/r16/cpu) and on a worktree of commit
+5db6a27 with ``CPU_CORNERS=tt`` (/work/runs/r16/cpu_old) ran one after the
+other on 2026-12-21 with nothing else running, and gave the figures in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Corner
+     - Iterations
+     - Accepted points
+     - Rejected points
+     - CPU s
+   * - 5db6a27, nine conversions
+     - tt
+     - 21291
+     - 4784
+     - 1134
+     - 65.8
+   * - twelve conversions
+     - tt
+     - 27079
+     - 6059
+     - 1514
+     - 75.9
+   * - twelve conversions
+     - ss_cold
+     - 27031
+     - 5908
+     - 1365
+     - 75.5
+
+The deck of 5db6a27 gave the same counts as in its earlier measurement,
+which took 164 CPU s, so this machine ran it 2.5 times faster. On this
+machine a stage run is within the 2 CPU minute budget at both corners. The
+new deck, with three more conversions and the changed stage, has 27 % more
+iterations and takes 15 % more CPU time.

@@ -25,3 +25,7 @@ against 2.20 ns with early decisions (phase generator testbench).
 Holding the sub-DAC switches instead, with PA on its own delay, was tried and
 dropped: the ringamp then slews towards the residue of a floating Cs and
 back, and a decision 0.6 ns after PA gave 1.9 mV of ripple at ss_cold.
+
+PA has since stopped waiting for the amplify delay, which now times the
+fallback alone, and rises as soon as READYB is low (note Output ripple
+after large steps).

@@ -82,3 +82,11 @@ window. The later near-threshold conversions at ss_cold use 0.69 mV to
 0.81 mV of the same limit. Both point at the ringamp's speed at 1.08 V and
 -40 C, the cause of the 60 MS/s miss and of the dead zone there, rather
 than at the wake-up sequence. The fault stays open.
+
+With the stage of the note Output ripple after large steps (33 kOhm bias
+reference, SAMPLE_NEXT before PA, output pair of 0.5 um and 0.25 um) the
+near-threshold design runs (``make decision-near``, schematic,
+/work/runs/r16/decision/near_CORNER) give 0.10 mV and 0.30 mV of ripple in
+the first conversions at ss_cold and 0.14 mV and 0.16 mV at ss_hot, and at
+most 0.30 mV in any conversion. The ringamp's speed at 1.08 V and -40 C was
+the cause, and the fault is closed.

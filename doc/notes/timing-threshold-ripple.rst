@@ -22,4 +22,5 @@ residue at -0.25 V.
 A decision this slow leaves the ringamp 0.29 ns less to settle than one
 1 mV from the threshold (amplify 2.80 ns after CLK). The nine inputs of the
 stage testbench lie 50 mV from the thresholds, so the output_ripple row
-does not see this case. No fix has been made yet.
+does not see this case. The fix, and the runs of inputs at a threshold
+after a large step, are in the note Output ripple after large steps.

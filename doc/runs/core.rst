@@ -286,3 +286,87 @@ the input common mode 20 mV above VCM it left the 50 mV window at ss_cold
 (0.652 V to 0.654 V, nine failed conversions), and 20 mV either side of VCM
 at tt it stayed within 37 mV. The stage is therefore specified for an input
 common mode of VCM +- 15 mV.
+
+7. Stage with the stage currents for large steps
+================================================
+
+The stage of the note Output ripple after large steps (33 kOhm bias
+reference, SAMPLE_NEXT before PA, output pair of 0.5 um and 0.25 um) was
+run with the make targets below, into /work/runs/r16/core, on the stage
+testbench with the range ends after the nine inputs. The same mismatch
+target was run on the circuit of commit 5db6a27 with the same testbench,
+for comparison (``signoff sim signoff/kedring.toml stage --corner ss_cold
+--samples 10 --seed 7 --at fclk=40e6``, /work/runs/r16/benchonly/mm_ss_cold).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Run
+     - Make target
+     - Folder
+   * - ten mismatch samples at ss_cold, seed 7
+     - ``make core_mismatch_ss_cold CORE_RUNS=/work/runs/r16/core``
+     - mismatch_ss_cold
+   * - input common mode at VCM -/+ 15 mV
+     - ``make core_incm_range CORE_RUNS=/work/runs/r16/core``
+     - incm_range
+
+Ten mismatch samples at ss_cold gave the figures in the following table,
+beside those of commit 5db6a27. No conversion failed in either.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Circuit
+     - Residue error (mV)
+     - Range ends (mV)
+     - Output ripple (mV)
+     - Samples over 1 mV of ripple
+   * - 5db6a27
+     - 1.38 to 2.68
+     - 1.88 to 3.40
+     - 0.59 to 4.13
+     - 6 of 10
+   * - this stage
+     - 1.19 to 2.46
+     - 1.04 to 2.59
+     - 0.17 to 1.26
+     - 1 of 10
+
+The one sample over the limit is sample 5, on the reversal from +0.5 V to
+-0.5 V (1.26 mV). Its output approaches from above, rings once and then
+creeps by about 0.5 mV/ns through the last 2 ns, because the mismatch
+leaves one half's output pair weakly on at ss_cold where the nominal pair
+ends off. The output ripple row is judged at the five corners without
+mismatch, where the stage gives at most 0.39 mV, so this sample is a
+recorded miss of a design run and not of a row.
+
+With the input common mode moved by incm, the output common mode of the
+twelve conversions falls in the ranges of the following table, with no
+failed conversion.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - incm = -0.015 (V)
+     - incm = +0.015 (V)
+   * - tt
+     - 0.569
+     - 0.625
+   * - ss_cold
+     - 0.581 to 0.582
+     - 0.637 to 0.638
+   * - ss_hot
+     - 0.572
+     - 0.627 to 0.628
+   * - ff_cold
+     - 0.571
+     - 0.626 to 0.627
+   * - ff_hot
+     - 0.574
+     - 0.629 to 0.630
+
+The output common mode stays within 38 mV of VCM, inside the 50 mV window,
+so the input common-mode range of VCM +- 15 mV holds on this stage.

@@ -434,3 +434,84 @@ amplitude, gave 1.32 mV for that conversion, over the limit (note Output
 ripple of a decision at the threshold).
 The first conversion of the second run at ss_cold (4.70 mV) is the case
 of the note Ringing of the first amplify after power-up.
+
+8. Inputs at a threshold after a large step
+===========================================
+
+The stage of the note Output ripple after large steps was run with
+``make -j 2 decision-step DECISION_OUT=/work/runs/r16/decision
+DECISION_STEP_JOBS=3`` and ``make -j 2 decision-near
+DECISION_OUT=/work/runs/r16/decision`` (schematic, folders
+/work/runs/r16/decision/threshold_CORNER, step_CORNER, step_amplify_CORNER
+and near_CORNER). The step sweep took the thresholds of the nine-input
+search as its start, then bisected each threshold to 2 uV with every input
+following -0.4 V (low threshold) or +0.4 V (high threshold), so that a
+decision of D = -1 or +1 steps the residue by 0.55 V. Its final runs put
+inputs at the ends of the last bracket and 5, 20 and 100 uV outside them,
+each after the same step. The thresholds came out as in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - High, nine inputs (mV)
+     - Low, nine inputs (mV)
+     - High, after +0.4 V (mV)
+     - Low, after -0.4 V (mV)
+   * - ss_cold
+     - +124.20
+     - -124.25
+     - +124.22
+     - -124.25
+   * - ss_hot
+     - +124.44
+     - -124.44
+     - +124.44
+     - -124.44
+
+At ss_cold the decisions of the nine-input search near the high threshold
+were not ordered by input, and those of the step search near the low
+threshold were not ordered within about 30 uV, so each of those thresholds
+is the band that holds the crossing pairs. The inputs of the final step
+runs gave the figures in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Inputs
+     - Decided across the threshold
+     - PA after CLK (ns)
+     - Ripple, decided across (mV)
+     - Ripple, decided D = 0 (mV)
+   * - ss_cold
+     - 16
+     - 8
+     - 2.95 to 3.36
+     - 0.26 to 0.38
+     - 0.06 to 0.07
+   * - ss_hot
+     - 16
+     - 10
+     - 2.67 to 2.69
+     - 0.29 to 0.30
+     - 0.04 to 0.05
+
+The step inputs themselves started amplify 2.48 ns after CLK at ss_cold and
+2.49 ns at ss_hot, so a decision at the threshold started it up to 0.88 ns
+late. No conversion took the fallback, and every output ripple is under
+0.4 mV, against 2.08 mV for the same kind of input on the circuit of commit
+5db6a27 (note Output ripple after large steps). The amplify probe counted
+the sub-DAC decision of four conversions at ss_hot as switched: the first
+input of each final run lay within 5 uV of a threshold, its decision latch
+closed on a comparator output that was still resolving, and the held
+decision finished moving after PA had crossed mid-supply (282 mV of DLS and
+768 mV of DHS movement after that crossing). Those conversions ended with
+the residue of the decision taken and 0.30 mV of ripple. This is recorded
+and not mended (design review, row 17).
+
+The near-threshold runs of section 7, repeated on this stage, gave at most
+0.30 mV of output ripple at ss_cold and 0.27 mV at ss_hot, the first
+conversions after power-up included (0.10 mV and 0.30 mV at ss_cold,
+0.14 mV and 0.16 mV at ss_hot).

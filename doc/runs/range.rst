@@ -249,3 +249,52 @@ the following table.
 
 Every case stays below the 3 uA of the power-down row, and EN is taken on
 the next edge (capture after 1.01 periods, 0.34 ns of margin).
+
+5. Range ends in the stage testbench
+====================================
+
+The stage testbench now runs the ends of the range after its nine inputs,
+as +0.5 V, -0.5 V and +0.5 V, so every sign-off run covers them at the five
+corners. The stage is that of the note Output ripple after large steps.
+The sign-off run of the README (schematic) gave the errors and ripple in the
+following table, each error after the mean error of the nine inputs is
+removed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - +0.5 V after -0.075 V (mV)
+     - -0.5 V after +0.5 V (mV)
+     - +0.5 V after -0.5 V (mV)
+     - Ripple of the three (mV)
+   * - tt
+     - -0.60
+     - +0.57
+     - -0.57
+     - 0.17
+   * - ss_cold
+     - -1.60
+     - +0.82
+     - -1.75
+     - 0.11
+   * - ss_hot
+     - -1.12
+     - +0.93
+     - -0.96
+     - 0.19
+   * - ff_cold
+     - -0.49
+     - +0.50
+     - -0.49
+     - 0.17
+   * - ff_hot
+     - -0.88
+     - +0.87
+     - -0.87
+     - 0.15
+
+Every end is within the 4 mV at which a conversion fails. The 1 mV aim of
+section 2 is still missed at ss_cold (1.75 mV) and ss_hot (1.12 mV).
+``make range-corners`` now moves the three range-end conversions with the
+two end inputs, and was not run again on this stage.
