@@ -211,10 +211,10 @@ def step_points(rows, points):
     return found
 
 
-def step_confirmed(points, found):
+def step_confirmed(aims, found):
     """The first step run takes each bracket's edges, so each comparator must give both outputs there."""
     for name, column in ((HIGH, 1), (LOW, 2)):
-        outputs = {result[column] for (aim, _), result in zip(points, found) if aim == name}
+        outputs = {result[column] for aim, result in zip(aims, found) if aim == name}
         if outputs != {0, 1}:
             raise BadInput(f"the {name} comparator gave only {outputs} at the edges of its bracket, "
                            f"so its threshold after the step lies outside it")
@@ -272,11 +272,15 @@ def write_csv(path, columns, rows):
         writer.writerows(rows)
 
 
-def search_thresholds(args):
-    out = Path(args.out)
-    out.mkdir(parents=True, exist_ok=True)
-    search = first_brackets({HIGH: tuple(args.high), LOW: tuple(args.low)})
-    brackets = dict(search)
+def bisect(args, out, brackets, one_run, confirm):
+    """Narrow both brackets run by run, until each is within the tolerance or no longer ordered.
+
+    one_run(step, brackets) runs the stage once and returns the comparator that each
+    input aimed at and the (vin, DH, DL) decisions found. confirm(aims, found) checks
+    the first run. Every decision is written to steps.csv. Returns the brackets, whether
+    each stayed ordered, and the number of runs.
+    """
+    brackets = dict(brackets)
     ordered = {HIGH: True, LOW: True}
     step = 0
     with (out / "steps.csv").open("w", newline="") as handle:
@@ -286,19 +290,31 @@ def search_thresholds(args):
                   for name in (HIGH, LOW)):
             if step == args.max_runs:
                 raise BadInput(f"not within {args.tolerance} mV after {step} runs: {brackets}")
-            inputs, aims = plan(brackets, step, step == 0)
-            rows, vdd = stage_run(args, out / f"run{step + 1}", inputs)
-            found = decisions(rows, vdd)
+            aims, found = one_run(step, brackets)
             for aim, (vin, high, low) in zip(aims, found):
                 steps.writerow((step + 1, aim, f"{vin:.6f}", high, low))
             handle.flush()
             if step == 0:
-                confirmed(found)
+                confirm(aims, found)
             fresh, flags = update(brackets, found)
             for name in (HIGH, LOW):
                 if ordered[name]:
                     brackets[name], ordered[name] = fresh[name], flags[name]
             step += 1
+    return brackets, ordered, step
+
+
+def search_thresholds(args):
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    search = first_brackets({HIGH: tuple(args.high), LOW: tuple(args.low)})
+
+    def one_run(step, brackets):
+        inputs, aims = plan(brackets, step, step == 0)
+        rows, vdd = stage_run(args, out / f"run{step + 1}", inputs)
+        return aims, decisions(rows, vdd)
+
+    brackets, ordered, step = bisect(args, out, search, one_run, lambda aims, found: confirmed(found))
     table = []
     for name in (HIGH, LOW):
         below, above = brackets[name]
@@ -353,32 +369,17 @@ def step_threshold(args):
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     centres = read_thresholds(args.thresholds, args.corner, args.incm)
-    brackets = {name: (centre - STEP_SPAN, centre + STEP_SPAN) for name, centre in centres.items()}
-    ordered = {HIGH: True, LOW: True}
-    step = 0
-    with (out / "steps.csv").open("w", newline="") as handle:
-        steps = csv.writer(handle)
-        steps.writerow(("step", "aim", "vin", "dh", "dl"))
-        while any(ordered[name] and brackets[name][1] - brackets[name][0] > args.tolerance * 1e-3
-                  for name in (HIGH, LOW)):
-            if step == args.max_runs:
-                raise BadInput(f"not within {args.tolerance} mV after {step} runs: {brackets}")
-            if step == 0:
-                points = [(name, edge) for name in (LOW, HIGH) for edge in brackets[name]]
-            else:
-                points = step_search_points(brackets)
-            rows, vdd = stage_run(args, out / f"search{step + 1}", step_inputs(points))
-            found = decisions(step_points(rows, points), vdd)
-            for (aim, _), (vin, high, low) in zip(points, found):
-                steps.writerow((step + 1, aim, f"{vin:.6f}", high, low))
-            handle.flush()
-            if step == 0:
-                step_confirmed(points, found)
-            fresh, flags = update(brackets, found)
-            for name in (HIGH, LOW):
-                if ordered[name]:
-                    brackets[name], ordered[name] = fresh[name], flags[name]
-            step += 1
+
+    def one_run(step, brackets):
+        if step == 0:
+            points = [(name, edge) for name in (LOW, HIGH) for edge in brackets[name]]
+        else:
+            points = step_search_points(brackets)
+        rows, vdd = stage_run(args, out / f"search{step + 1}", step_inputs(points))
+        return [name for name, _ in points], decisions(step_points(rows, points), vdd)
+
+    first = {name: (centre - STEP_SPAN, centre + STEP_SPAN) for name, centre in centres.items()}
+    brackets, _, _ = bisect(args, out, first, one_run, step_confirmed)
 
     runs = step_final_points(brackets)
     folders = [out / f"run{number}" for number in range(1, len(runs) + 1)]
