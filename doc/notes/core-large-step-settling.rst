@@ -63,10 +63,9 @@ Fix
 The stage testbench then gives at most 0.39 mV of output ripple over its
 twelve conversions at every corner (ss_hot), and the debug deck that starts
 every amplify on the fallback gives at most 0.38 mV at ss_cold and 0.58 mV
-at ss_hot. The residue error fell at the slow corners (1.24 mV at ss_cold
-and 1.34 mV at ss_hot, from 1.92 mV and 1.25 mV), because the approach now
-ends inside the dead zone rather than at its edge. The active power at tt
-rose from 493 uW to 562 uW. The figures of the sign-off run are in the
+at ss_hot. The residue error is 1.24 mV at ss_cold, against 1.92 mV before,
+and 1.34 mV at ss_hot, against 1.25 mV. The active power at tt rose from
+493 uW to 562 uW. The figures of the sign-off run are in the
 README, and those of the near-threshold inputs after a step in
 doc/runs/decision.rst, section 8.
 

@@ -283,7 +283,6 @@ at eb58340.
 
 The dead zone at 1.08 V and -40 C is as drawn. With the stage currents of
 the note Output ripple after large steps (a 33 kOhm reference, with the
-dead-zone gates biased as before) the approach ends inside the dead zone
-rather than at its edge, and the residue error is 1.24 mV at ss_cold and
-1.34 mV at ss_hot, inside the 1.5 mV stretch limit (sign-off run of the
-README, schematic).
+dead-zone gates biased as before) the residue error is 1.24 mV at ss_cold
+and 1.34 mV at ss_hot, inside the 1.5 mV stretch limit (sign-off run of the
+README, schematic). Why the error at ss_cold fell was not traced.
