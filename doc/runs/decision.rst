@@ -448,8 +448,11 @@ search as its start, then bisected each threshold to 2 uV with every input
 following -0.4 V (low threshold) or +0.4 V (high threshold), so that a
 decision of D = -1 or +1 steps the residue by 0.55 V. Its final runs put
 inputs at the ends of the last bracket and 5, 20 and 100 uV outside them,
-each after the same step. The thresholds came out as in the following
-table.
+each after the same step. In that run make deleted each step.csv as an
+intermediate file once the amplify probe had read its folder; the target
+now keeps it. The figures below are read from the sweep's printed output,
+which holds every row of step.csv, and from the conversions of its runs.
+The thresholds came out as in the following table.
 
 .. list-table::
    :header-rows: 1
