@@ -449,10 +449,11 @@ following -0.4 V (low threshold) or +0.4 V (high threshold), so that a
 decision of D = -1 or +1 steps the residue by 0.55 V. Its final runs put
 inputs at the ends of the last bracket and 5, 20 and 100 uV outside them,
 each after the same step. In that run make deleted each step.csv as an
-intermediate file once the amplify probe had read its folder; the target
-now keeps it. The figures below are read from the sweep's printed output,
-which holds every row of step.csv, and from the conversions of its runs.
-The thresholds came out as in the following table.
+intermediate file once the amplify probe had read its folder, and the
+target now keeps it. The tables below were read from step.csv before it
+was deleted. The run folders keep the conversions of every input, and the
+make output keeps the thresholds after the step, the largest ripple and
+the count over 1 mV. The thresholds came out as in the following table.
 
 .. list-table::
    :header-rows: 1
