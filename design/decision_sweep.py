@@ -534,7 +534,7 @@ def main(argv=None):
     parser.add_argument("--max-runs", type=int, default=8)
     parser.add_argument("--high", type=float, nargs=2, default=SEARCH[HIGH], help="search range, V")
     parser.add_argument("--low", type=float, nargs=2, default=SEARCH[LOW], help="search range, V")
-    parser.add_argument("--thresholds", help="thresholds.csv of a threshold sweep, for near")
+    parser.add_argument("--thresholds", help="thresholds.csv of a threshold sweep, for near and step")
     parser.add_argument("--near", help="folder of a near or step sweep, for amplify")
     parser.add_argument("--jobs", type=int, default=1, help="final step runs at a time")
     args = parser.parse_args(argv)
