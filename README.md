@@ -73,7 +73,7 @@ The stage has the pins listed below. References and VCM are decoupled on chip by
 | RST_N | in | VDDD swing | asynchronous reset of the controller |
 | VALID | out | VDDD swing | high while the residue being amplified is valid |
 | DH, DL | out | VDD swing | decisions, D = DH + DL − 1, held through amplify |
-| SAMPLE_NEXT, SAMPLE_NEXT_L | out | VDD swing | next stage's sampling phases, both rising once PS has fallen, between 0.6 and 1.2 ns after the rising CLK edge (`make sim BENCH=phases` at the five corners, schematic), so the next stage must have released its capacitors by then; SAMPLE_NEXT falls first, with CLK, and SAMPLE_NEXT_L between 0.26 and 0.54 ns later (stage testbench of the sign-off run of section 2, five corners) |
+| SAMPLE_NEXT, SAMPLE_NEXT_L | out | VDD swing | next stage's sampling phases, both rising once PS has fallen, between 0.6 and 1.2 ns after the rising CLK edge with 75 fF on each (`make sim BENCH=phases` at the five corners, schematic); a lighter load, such as the next-stage copy of the stage testbench, makes the rise earlier, so the next stage must have released its capacitors before the rise under its own load; SAMPLE_NEXT falls first, with CLK, and SAMPLE_NEXT_L between 0.26 and 0.54 ns later (stage testbench of the sign-off run of section 2, five corners) |
 | VDD, VDDD, VSS | supply | 1.2 V | VDD analog, VDDD controller; each from 1.08 V to 1.32 V, independent of the other |
 
 ## 5. Tools
